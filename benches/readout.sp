@@ -1,0 +1,86 @@
+* alamon dose readout
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=3.3 vccd=1.8 dose=0
+.include macro_bench.spice
+
+* supplies rise in 2 us
+vdd vdd 0 pwl(0 0 2u {vdd})
+vccd vccd 0 pwl(0 0 2u {vccd})
+
+* wake at 10 us, then 150 us on each channel
+v_pd pd_source 0 pwl(0 0 2u {vccd} 10u {vccd} 10.01u 0)
+v_test test_source 0 0
+v_sel0 sel0_source 0 pwl(0 0 160u 0 160.01u {vccd} 310u {vccd} 310.01u 0 460u 0 460.01u {vccd})
+v_sel1 sel1_source 0 pwl(0 0 310u 0 310.01u {vccd})
+v_trim2 trim2_source 0 pwl(0 0 2u {vccd})
+v_trim1 trim1_source 0 0
+v_trim0 trim0_source 0 0
+
+.option method=gear
+.save v(vo)
+.control
+set num_threads=1
+let vo_read = vector(12)
+set run = 0
+foreach krad 0 118.9 356.7
+  alterparam dose = $krad
+  reset
+  tran 0.2u 610u uic
+  meas tran vo_ch1 avg v(vo) from=150u to=159u
+  meas tran vo_ch2 avg v(vo) from=300u to=309u
+  meas tran vo_ch3 avg v(vo) from=450u to=459u
+  meas tran vo_ch4 avg v(vo) from=600u to=609u
+  let const.vo_read[4*$run] = vo_ch1
+  let const.vo_read[4*$run+1] = vo_ch2
+  let const.vo_read[4*$run+2] = vo_ch3
+  let const.vo_read[4*$run+3] = vo_ch4
+  let next = $run + 1
+  set run = "$&next"
+end
+
+* print every channel at every dose
+setplot const
+let vo_ch1_0krad = vo_read[0]
+let vo_ch2_0krad = vo_read[1]
+let vo_ch3_0krad = vo_read[2]
+let vo_ch4_0krad = vo_read[3]
+let vo_ch1_118krad = vo_read[4]
+let vo_ch2_118krad = vo_read[5]
+let vo_ch3_118krad = vo_read[6]
+let vo_ch4_118krad = vo_read[7]
+let vo_ch1_356krad = vo_read[8]
+let vo_ch2_356krad = vo_read[9]
+let vo_ch3_356krad = vo_read[10]
+let vo_ch4_356krad = vo_read[11]
+echo "vo_ch1_0krad = $&vo_ch1_0krad"
+echo "vo_ch2_0krad = $&vo_ch2_0krad"
+echo "vo_ch3_0krad = $&vo_ch3_0krad"
+echo "vo_ch4_0krad = $&vo_ch4_0krad"
+echo "vo_ch1_118krad = $&vo_ch1_118krad"
+echo "vo_ch2_118krad = $&vo_ch2_118krad"
+echo "vo_ch3_118krad = $&vo_ch3_118krad"
+echo "vo_ch4_118krad = $&vo_ch4_118krad"
+echo "vo_ch1_356krad = $&vo_ch1_356krad"
+echo "vo_ch2_356krad = $&vo_ch2_356krad"
+echo "vo_ch3_356krad = $&vo_ch3_356krad"
+echo "vo_ch4_356krad = $&vo_ch4_356krad"
+
+* dose error of the three sensors against the bench law
+let shift_mid = 0.5*(1 - exp(-1))
+let shift_high = 0.5*(1 - exp(-3))
+let error_mid = abs(vo_read[0,2] - vo_read[4,6] - shift_mid)
+let error_high = abs(vo_read[0,2] - vo_read[8,10] - shift_high)
+let worst = maximum(error_mid)
+if maximum(error_high) > worst
+  let worst = maximum(error_high)
+end
+let worst_mv = 1000*worst
+let swing_ch1_mv = 1000*(vo_ch1_0krad - vo_ch1_356krad)
+let swing_ch2_mv = 1000*(vo_ch2_0krad - vo_ch2_356krad)
+let swing_ch3_mv = 1000*(vo_ch3_0krad - vo_ch3_356krad)
+echo "swing_ch1_mv = $&swing_ch1_mv"
+echo "swing_ch2_mv = $&swing_ch2_mv"
+echo "swing_ch3_mv = $&swing_ch3_mv"
+echo "dose_error_mv = $&worst_mv"
+.endc
+.end

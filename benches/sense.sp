@@ -1,0 +1,50 @@
+* alamon sense error
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=3.3 vccd=1.8 dose=0
+.include macro_bench.spice
+
+* supplies rise in 2 us
+vdd vdd 0 pwl(0 0 2u {vdd})
+vccd vccd 0 pwl(0 0 2u {vccd})
+
+* wake at 10 us, then 150 us on each sensor
+v_pd pd_source 0 pwl(0 0 2u {vccd} 10u {vccd} 10.01u 0)
+v_test test_source 0 0
+v_sel0 sel0_source 0 pwl(0 0 160u 0 160.01u {vccd} 310u {vccd} 310.01u 0)
+v_sel1 sel1_source 0 pwl(0 0 310u 0 310.01u {vccd})
+v_trim2 trim2_source 0 pwl(0 0 2u {vccd})
+v_trim1 trim1_source 0 0
+v_trim0 trim0_source 0 0
+
+.option method=gear
+.save v(vo) v(vref) v(s1) v(g1) v(s2) v(g2) v(s3) v(g3)
+.control
+set num_threads=1
+let errors = vector(9)
+set run = 0
+foreach krad 0 118.9 356.7
+  alterparam dose = $krad
+  reset
+  tran 0.2u 460u uic
+
+  * VSG is taken at the readout gate, on the far side of the dose source
+  let error = v(vref) - v(vo) - (v(s1) - v(g1))
+  meas tran error_ch1 avg error from=150u to=159u
+  let error = v(vref) - v(vo) - (v(s2) - v(g2))
+  meas tran error_ch2 avg error from=300u to=309u
+  let error = v(vref) - v(vo) - (v(s3) - v(g3))
+  meas tran error_ch3 avg error from=450u to=459u
+  let const.errors[3*$run] = error_ch1
+  let const.errors[3*$run+1] = error_ch2
+  let const.errors[3*$run+2] = error_ch3
+  let next = $run + 1
+  set run = "$&next"
+end
+
+setplot const
+let errors_mv = 1000*errors
+print errors_mv
+let worst_mv = maximum(abs(errors_mv))
+echo "error_mv = $&worst_mv"
+.endc
+.end

@@ -1,0 +1,129 @@
+* alamon loop stability
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=3.3 vccd=1.8 dose=0 sel1=0 sel0=0 trim1=0 trim0=0 vinj=1 iinj=0
+.include irradiated_sensors.spice
+.include ../cells/readout.spice
+
+* supplies and references
+vdd vdd 0 {vdd}
+vccd vccd 0 {vccd}
+vref_source vref_source 0 2.4
+rvref vref_source vref 1k
+cvref vref 0 10p
+iref iref 0 1u
+riref iref 0 100meg
+ciref iref 0 1p
+
+* static logic inputs through 1 kohm
+v_sel1 sel1_source 0 {sel1*vccd}
+v_sel0 sel0_source 0 {sel0*vccd}
+v_pd pd_source 0 0
+v_test test_source 0 0
+v_trim2 trim2_source 0 {vccd}
+v_trim1 trim1_source 0 {trim1*vccd}
+v_trim0 trim0_source 0 {trim0*vccd}
+rsel1 sel1_source sel1 1k
+rsel0 sel0_source sel0 1k
+rpd pd_source pd 1k
+rtest test_source test 1k
+rtrim2 trim2_source trim2 1k
+rtrim1 trim1_source trim1 1k
+rtrim0 trim0_source trim0 1k
+
+* the readout's blocks, with the loop opened at the OTA output
+xctrl vdd vccd 0 sel1 sel0 pd test trim2 trim1 trim0 en enb chk chkb tt ttb
++ fs1 fsb1 gon1 gonb1 zg1 zs1 fs2 fsb2 gon2 gonb2 zg2 zs2
++ fs3 fsb3 gon3 gonb3 zg3 zs3 fs4 fsb4 gon4 gonb4 zg4 zs4
++ t2 t2b t1 t1b t0 t0b ctrl
+xmirror vdd 0 iref force isk ibn ibp en enb chk chkb t2 t2b t1 t1b t0 t0b mirror
+xota vdd 0 vref sense ota_out ibn isk en enb ota
+xmux force sense gate s1 g1 s2 g2 s3 g3 s4 g4 force_int sense_int
++ fs1 fsb1 gon1 gonb1 zg1 zs1 fs2 fsb2 gon2 gonb2 zg2 zs2
++ fs3 fsb3 gon3 gonb3 zg3 zs3 fs4 fsb4 gon4 gonb4 zg4 zs4
++ tt ttb vdd 0 kelvin_mux
+xbuffer vdd 0 gate vo ibp en enb buffer
+xpads atb_force atb_sense force_int sense_int vdd 0 pad_pair
+xsensors s1 g1 s2 g2 s3 g3 s4 g4 0 irradiated_sensors dose={dose}
+cload vo 0 10p
+rload vo 0 10meg
+
+* two-injection probe: a series voltage and a shunt current at the gate bus
+vprobe gate ota_out dc 0 ac {vinj}
+iprobe 0 gate dc 0 ac {iinj}
+
+.control
+set num_threads=1
+let margins = vector(16)
+set case = 0
+foreach krad 0 356.7
+  foreach code 4 7
+    foreach channel 1 2 3 4
+      alterparam dose = $krad
+      if $code = 7
+        alterparam trim1 = 1
+        alterparam trim0 = 1
+      else
+        alterparam trim1 = 0
+        alterparam trim0 = 0
+      end
+      if $channel = 1
+        alterparam sel1 = 0
+        alterparam sel0 = 0
+      end
+      if $channel = 2
+        alterparam sel1 = 0
+        alterparam sel0 = 1
+      end
+      if $channel = 3
+        alterparam sel1 = 1
+        alterparam sel0 = 0
+      end
+      if $channel = 4
+        alterparam sel1 = 1
+        alterparam sel0 = 1
+      end
+
+      * voltage injection, after checking that the loop holds the source
+      alterparam vinj = 1
+      alterparam iinj = 0
+      reset
+      op
+      let held = abs(v(sense) - v(vref))
+      if held > 10m
+        echo "operating point off: sense bus $&held V from VREF"
+        set operating_point_failed = 1
+      end
+      ac dec 20 10 10meg
+      let voltage_ratio = -v(ota_out)/v(gate)
+            set voltage_plot = $curplot
+
+      * current injection
+      alterparam vinj = 0
+      alterparam iinj = 1
+      reset
+      ac dec 20 10 10meg
+      let current_ratio = i(vprobe)/(1 - i(vprobe))
+      let loop = 1/(1/(1 + {$voltage_plot}.voltage_ratio) + 1/(1 + current_ratio)) - 1
+      let loop_mag = mag(loop)
+      let loop_phase = 180/pi*cph(loop)
+      meas ac crossover when loop_mag=1 fall=1
+      meas ac phase_at find loop_phase at=crossover
+      let margin = 180 + phase_at
+      let dc_gain_db = db(loop_mag[0])
+      echo "case $krad krad code $code channel $channel: crossover $&crossover Hz, margin $&margin deg, gain $&dc_gain_db dB"
+      let const.margins[$case] = margin
+      let next = $case + 1
+      set case = "$&next"
+    end
+  end
+end
+
+setplot const
+let worst = minimum(margins)
+if $?operating_point_failed
+  echo "no loop_pm_deg: an operating point did not hold the loop"
+else
+  echo "loop_pm_deg = $&worst"
+end
+.endc
+.end

@@ -1,0 +1,83 @@
+Sensor choice
+=============
+
+Each dose sensor is a thick-oxide pFET (pfet_g5v0d10v5) with its n-well on its source and its drain
+at VSS, read at its zero-temperature-coefficient (ZTC) current. The sensor is built from eight
+repeated instances of W = 0.5 um and L = 16 um, 64 um2 of gate in all.
+
+The choice comes from ``make sensor``, which sweeps VSG of one instance of each candidate with the
+source at 2.4 V, at 0, 27 and 70 C, at tt, ss and ff, and takes the ZTC point where the 0 C and
+70 C curves cross. The figures below are from that run, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - W x L (um)
+     - VSG_ZTC tt (V)
+     - VSG_ZTC ss (V)
+     - VSG_ZTC ff (V)
+     - I_ZTC tt, 64 um2 or more (uA)
+   * - 0.42 x 20
+     - 1.730
+     - 1.757
+     - 1.698
+     - 1.72 (8 instances)
+   * - 0.5 x 16
+     - 1.739
+     - 1.765
+     - 1.707
+     - 2.52 (8 instances)
+   * - 0.75 x 16
+     - 1.756
+     - 1.793
+     - 1.720
+     - 2.77 (6 instances)
+   * - 1 x 16
+     - 1.763
+     - 1.802
+     - 1.724
+     - 2.47 (4 instances)
+   * - 5 x 8
+     - 1.903
+     - 1.945
+     - 1.862
+     - 15.2 (2 instances)
+
+The chosen sensor has I_ZTC of 2.52 uA at tt, 2.28 uA at ss and 2.74 uA at ff, inside the 2 to
+3 uA window, and VSG_ZTC of 1.765 V at ss, inside the 1.85 V gate budget. The wide device is shown
+for comparison: its VSG_ZTC of 1.945 V at ss leaves no gate room at 356.7 krad. The 0.42 um
+device has the lowest VSG but too little current for 64 um2.
+
+Force current and check resistor
+--------------------------------
+
+The nominal force current is 2.5 uA, the I_ZTC of the chosen sensor at tt, and the trim spans
+2.0 uA (code 0) to 2.875 uA (code 7). The gate sits at 2.4 - VSG - 0.475 V at 356.7 krad, about
+0.16 V at ss and 0 C.
+
+R4 is six res_high_po segments of W = 0.35 um and L = 110 um in series. ``make sensor`` also runs
+``char/check_resistor.sp`` on the cell at the two crossings that bound it (operating point, on the
+schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - R4 (kohm)
+     - Figure
+     - Limit
+   * - tt, 27 C
+     - 662
+     - R4 x 2.5 uA = 1.66 V
+     -
+   * - high resistor corner, 70 C
+     - 747
+     - R4 x 2.875 uA (code 7) = 2.15 V
+     - under 2.25 V
+   * - low resistor corner, 0 C
+     - 577
+     - OTA output at code 0 = 1.25 V
+     - under 1.3 V
+
+The window between the two limits is narrow, so R4 should not be changed without repeating both
+figures.

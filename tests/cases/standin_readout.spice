@@ -1,0 +1,25 @@
+* readout stand-in with known answers
+* Each sensor gate is held at 0.65 V less its dose shift times (1 + gain_k), every source at 2.4 V,
+* VO follows the selected gate plus offset_k and ATB_SENSE sits offset_k above 2.4 V, with a first-order wake-up of time constant tau_k
+* from the moment PD falls (pd_fall).
+.param gain1=0 gain2=0 gain3=0 offset1=0 offset2=0 offset3=0 offset4=0
+.param tau1=1u tau2=1u tau3=1u tau4=1u pd_fall=10u
+
+.subckt readout VDD VSS VCCD VREF IREF SEL1 SEL0 PD TEST TRIM2 TRIM1 TRIM0 VO ATB_FORCE ATB_SENSE
++ S1 G1 S2 G2 S3 G3 S4 G4
+vsource1 S1 VSS 2.4
+vsource2 S2 VSS 2.4
+vsource3 S3 VSS 2.4
+vsource4 S4 VSS 2.4
+vgate1 G1 VSS {0.65 - (1 + gain1)*0.5*(1 - exp(-dose/118.9))}
+vgate2 G2 VSS {0.65 - (1 + gain2)*0.5*(1 - exp(-dose/118.9))}
+vgate3 G3 VSS {0.65 - (1 + gain3)*0.5*(1 - exp(-dose/118.9))}
+vgate4 G4 VSS 0.74
+bselect channel VSS v = (v(SEL1) > 0.9 ? 2 : 0) + (v(SEL0) > 0.9 ? 1 : 0)
+bgate gate VSS v = v(channel) < 0.5 ? v(G1) + offset1 : v(channel) < 1.5 ? v(G2) + offset2 :
++ v(channel) < 2.5 ? v(G3) + offset3 : v(G4) + offset4
+btau tau VSS v = v(channel) < 0.5 ? tau1 : v(channel) < 1.5 ? tau2 : v(channel) < 2.5 ? tau3 : tau4
+bvo VO VSS v = time < pd_fall ? 0 : v(gate)*(1 - exp(-(time - pd_fall)/v(tau)))
+rforce ATB_FORCE VSS 1meg
+bsense ATB_SENSE VSS v = 2.4 + (v(channel) < 0.5 ? offset1 : v(channel) < 1.5 ? offset2 : v(channel) < 2.5 ? offset3 : offset4)
+.ends readout
