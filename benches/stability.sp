@@ -1,6 +1,6 @@
 * alamon loop stability
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=3.3 vccd=1.8 dose=0 sel1=0 sel0=0 trim1=0 trim0=0 vinj=1 iinj=0
+.param vdd=3.3 vccd=1.8 dose=0 sel1=0 sel0=0 trim1=0 trim0=0 vinj=1 iinj=0 buffer_vinj=0 buffer_iinj=0
 .include irradiated_sensors.spice
 .include ../cells/readout.spice
 
@@ -41,7 +41,7 @@ xmux force sense gate s1 g1 s2 g2 s3 g3 s4 g4 force_int sense_int
 + fs1 fsb1 gon1 gonb1 zg1 zs1 fs2 fsb2 gon2 gonb2 zg2 zs2
 + fs3 fsb3 gon3 gonb3 zg3 zs3 fs4 fsb4 gon4 gonb4 zg4 zs4
 + tt ttb vdd 0 kelvin_mux
-xbuffer vdd 0 gate vo ibp en enb buffer
+xbuffer vdd 0 gate feedback vo ibp en enb buffer
 xpads atb_force atb_sense force_int sense_int vdd 0 pad_pair
 xsensors s1 g1 s2 g2 s3 g3 s4 g4 0 irradiated_sensors dose={dose}
 cload vo 0 10p
@@ -50,6 +50,10 @@ rload vo 0 10meg
 * two-injection probe: a series voltage and a shunt current at the gate bus
 vprobe gate ota_out dc 0 ac {vinj}
 iprobe 0 gate dc 0 ac {iinj}
+
+* the same probe in the buffer's follower loop
+vprobe_buffer feedback vo dc 0 ac {buffer_vinj}
+iprobe_buffer 0 feedback dc 0 ac {buffer_iinj}
 
 .control
 set num_threads=1
@@ -118,12 +122,53 @@ foreach krad 0 356.7
   end
 end
 
+* buffer loop on sensor 1 at both doses and on the check channel
+alterparam trim1 = 0
+alterparam trim0 = 0
+alterparam vinj = 0
+alterparam iinj = 0
+let buffer_margins = vector(3)
+set case = 0
+foreach krad 0 356.7 0
+  alterparam dose = $krad
+  if $case = 2
+    alterparam sel1 = 1
+    alterparam sel0 = 1
+  else
+    alterparam sel1 = 0
+    alterparam sel0 = 0
+  end
+  alterparam buffer_vinj = 1
+  alterparam buffer_iinj = 0
+  reset
+  ac dec 20 10 10meg
+  let voltage_ratio = -v(vo)/v(feedback)
+  set voltage_plot = $curplot
+  alterparam buffer_vinj = 0
+  alterparam buffer_iinj = 1
+  reset
+  ac dec 20 10 10meg
+  let current_ratio = i(vprobe_buffer)/(1 - i(vprobe_buffer))
+  let loop = 1/(1/(1 + {$voltage_plot}.voltage_ratio) + 1/(1 + current_ratio)) - 1
+  let loop_mag = mag(loop)
+  let loop_phase = 180/pi*cph(loop)
+  meas ac crossover when loop_mag=1 fall=1
+  meas ac phase_at find loop_phase at=crossover
+  let margin = 180 + phase_at
+  echo "buffer case $case: crossover $&crossover Hz, margin $&margin deg"
+  let const.buffer_margins[$case] = margin
+  let next = $case + 1
+  set case = "$&next"
+end
+
 setplot const
 let worst = minimum(margins)
+let buffer_worst = minimum(buffer_margins)
 if $?operating_point_failed
   echo "no loop_pm_deg: an operating point did not hold the loop"
 else
   echo "loop_pm_deg = $&worst"
 end
+echo "buffer_pm_deg = $&buffer_worst"
 .endc
 .end

@@ -23,8 +23,8 @@ xmux force sense gate S1 G1 S2 G2 S3 G3 S4 G4 force_int sense_int
 + fs3 fsb3 gon3 gonb3 zg3 zs3 fs4 fsb4 gon4 gonb4 zg4 zs4
 + tt ttb VDD VSS kelvin_mux
 
-* output
-xbuffer VDD VSS gate VO ibp en enb buffer
+* output, a follower
+xbuffer VDD VSS gate VO VO ibp en enb buffer
 
 * test pads
 xpads ATB_FORCE ATB_SENSE force_int sense_int VDD VSS pad_pair

@@ -1,0 +1,50 @@
+* alamon output buffer
+.subckt buffer VDD VSS IN FB OUT IBIAS EN ENB
+
+* bias mirror
+* Units of 0.25 uA: three in the tail, seven in the output source. The output slews
+* faster than the Miller node, so a rising step does not drive first_out to VSS and overshoot.
+xbias IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xtail1 tail IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xtail2 tail IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xtail3 tail IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+
+* input pair
+* Wide for a low VSG and n-well on the tail, so a 1.6 V input leaves the tail device in saturation at 3.0 V.
+xin first_out IN tail tail sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=8 as=8 pd=33 ps=33
+xfeedback mirror FB tail tail sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=8 as=8 pd=33 ps=33
+
+* mirror load
+* Seven W=8 drivers match the W=12 mirror devices in current density (no systematic offset).
+xload_diode mirror mirror VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=4 ad=6 as=6 pd=25 ps=25
+xload_out first_out mirror VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=4 ad=6 as=6 pd=25 ps=25
+
+* output stage
+xdrive1 OUT first_out VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xdrive2 OUT first_out VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xdrive3 OUT first_out VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xdrive4 OUT first_out VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xdrive5 OUT first_out VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xdrive6 OUT first_out VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xdrive7 OUT first_out VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xsource1 OUT IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xsource2 OUT IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xsource3 OUT IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xsource4 OUT IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xsource5 OUT IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xsource6 OUT IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xsource7 OUT IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+
+* miller network
+* 5 pF and about 65 kohm for 75 degrees or more into 10 pF.
+xcomp first_out miller sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xzero miller OUT VSS sky130_fd_pr__res_high_po w=0.35 l=70
+
+* power down
+* VO is pulled to VSS.
+xoff_bias IBIAS EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xoff_mirror mirror ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xoff_first first_out ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xoff_out OUT ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+
+.ends buffer
