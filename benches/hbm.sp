@@ -94,9 +94,13 @@ xdut_sense_vdd_neg idle_sense_vdd_neg zap_sense_vdd_neg idle_int_sense_vdd_neg i
 cload_sense_vdd_neg int_sense_vdd_neg rail_sense_vdd_neg 0.3p  $ estimated switch junction and wire
 cload_idle_sense_vdd_neg idle_int_sense_vdd_neg rail_sense_vdd_neg 0.3p  $ estimated switch junction and wire
 
+* powered pad pair at the corner's supply, pads at VSS: the clamp stays off and only leaks
+vsupply_powered rail_powered 0 {vdd}
+xdut_powered 0 0 int_force_powered int_sense_powered rail_powered 0 pad_pair
+
 .control
 set num_threads=1
-save v(int_force_vss_pos) v(int_force_vss_neg) v(int_force_vdd_pos) v(int_force_vdd_neg) v(int_sense_vss_pos) v(int_sense_vss_neg) v(int_sense_vdd_pos) v(int_sense_vdd_neg)
+save i(vsupply_powered) v(int_force_vss_pos) v(int_force_vss_neg) v(int_force_vdd_pos) v(int_force_vdd_neg) v(int_sense_vss_pos) v(int_sense_vss_neg) v(int_sense_vdd_pos) v(int_sense_vdd_neg)
 tran 0.5n 2u 0 1n
 
 * A failed meas leaves its vector as it was: preset each to -1 and check.
@@ -190,6 +194,11 @@ else
     let worst = peak_sense_vdd_neg
   end
 end
+
+let leakage = -i(vsupply_powered)
+meas tran powered_leakage avg leakage from=1u to=2u
+let powered_leakage_na = 1e9*powered_leakage
+echo "powered_leakage_na = $&powered_leakage_na"
 
 if failed = 0
   echo "internal_peak_v = $&worst"

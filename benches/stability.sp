@@ -58,6 +58,7 @@ iprobe_buffer 0 feedback dc 0 ac {buffer_iinj}
 .control
 set num_threads=1
 let margins = vector(16)
+let buffer_margins = vector(3)
 set case = 0
 foreach krad 0 356.7
   foreach code 4 7
@@ -127,7 +128,6 @@ alterparam trim1 = 0
 alterparam trim0 = 0
 alterparam vinj = 0
 alterparam iinj = 0
-let buffer_margins = vector(3)
 set case = 0
 foreach krad 0 356.7 0
   alterparam dose = $krad

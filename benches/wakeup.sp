@@ -20,46 +20,43 @@ v_trim0 trim0_source 0 0
 .save v(vo)
 .control
 set num_threads=1
-let settle = vector(4)
+let settle = vector(8)
 set run = 0
-foreach channel 00 01 10 11
-  if $run = 0
-    alterparam sel1 = 0
-    alterparam sel0 = 0
-  end
-  if $run = 1
-    alterparam sel1 = 0
-    alterparam sel0 = 1
-  end
-  if $run = 2
-    alterparam sel1 = 1
-    alterparam sel0 = 0
-  end
-  if $run = 3
-    alterparam sel1 = 1
-    alterparam sel0 = 1
-  end
-  reset
-  tran 0.5u 1.26m 0 0.5u uic
+foreach krad 0 356.7
+  foreach channel 1 2 3 4
+    alterparam dose = $krad
+    if $channel = 1
+      alterparam sel1 = 0
+      alterparam sel0 = 0
+    end
+    if $channel = 2
+      alterparam sel1 = 0
+      alterparam sel0 = 1
+    end
+    if $channel = 3
+      alterparam sel1 = 1
+      alterparam sel0 = 0
+    end
+    if $channel = 4
+      alterparam sel1 = 1
+      alterparam sel0 = 1
+    end
+    reset
+    tran 0.5u 1.26m 0 0.5u uic
 
-  * the last moment VO is more than 1 mV from its final value
-  meas tran vo_final avg v(vo) from=1.25m to=1.26m
-  let outside = abs(v(vo) - vo_final*unitvec(length(time))) gt 1m
-  let late = (time - 1.01m)*outside
-  let const.settle[$run] = 1e6*maximum(late)
-  let next = $run + 1
-  set run = "$&next"
+    * the last moment VO is more than 1 mV from its final value
+    meas tran vo_final avg v(vo) from=1.25m to=1.26m
+    let outside = abs(v(vo) - vo_final*unitvec(length(time))) gt 1m
+    let late = (time - 1.01m)*outside
+    let settle_now = 1e6*maximum(late)
+    let const.settle[$run] = settle_now
+    echo "channel $channel at $krad krad settles in $&settle_now us"
+    let next = $run + 1
+    set run = "$&next"
+  end
 end
 
 setplot const
-let settle_ch1_us = settle[0]
-let settle_ch2_us = settle[1]
-let settle_ch3_us = settle[2]
-let settle_ch4_us = settle[3]
-echo "settle_ch1_us = $&settle_ch1_us"
-echo "settle_ch2_us = $&settle_ch2_us"
-echo "settle_ch3_us = $&settle_ch3_us"
-echo "settle_ch4_us = $&settle_ch4_us"
 let worst_us = maximum(settle)
 echo "settle_us = $&worst_us"
 .endc

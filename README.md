@@ -1,0 +1,69 @@
+# alamon
+
+alamon is a total-ionizing-dose monitor macro for a radiation-tolerant point-of-load power-management
+chip on SKY130. It reads three thick-oxide pFET dose sensors and one `res_high_po` check resistor, each
+at its zero-temperature-coefficient current. A trimmed cascode mirror forces 2.5 uA into the selected
+sensor's source through a Kelvin mux, a two-stage OTA holds that source at VREF = 2.4 V by driving
+the sensor's gate, and a follower buffers the gate voltage to VO. VO therefore equals VREF - VSG, and
+falls by 475 mV as the sensor's threshold moves with dose up to 356.7 krad. The macro draws about
+12 uA at 3.3 V while reading, about 1 nA in power-down, and a production tester reaches every sensor
+through two protected analog test pads. Every circuit is a hand-sized SPICE netlist on the kit's
+g5v0d10v5 devices.
+
+```
+ IREF ->[mirror + trim]--force bus--+--[F1..F4]--> sensor sources, R4 top    (tid_sensors)
+          | bias, I_F copy           |                        |
+          v                          +--[TF]--[pad_pair]-- ATB_FORCE
+ VREF ->(+)[ota](-)<--sense bus------+--[S1..S4]<-- the same source nodes (Kelvin)
+            |                        +--[TS]--[pad_pair]-- ATB_SENSE
+            +--gate bus--[G1..G4]--> sensor gates, R4 bottom; parks to VSS
+            +--[buffer]--> VO
+ SEL[1:0] PD TEST TRIM[2:0] (VCCD) -> [ctrl: level shifters, decoder, break-before-make]
+```
+
+RESULTS_TABLE
+
+## Set-up
+
+```
+pip install -r requirements.txt
+make typical
+```
+
+The first command installs the pinned Python packages (numpy, scipy, pytest, matplotlib). The second
+wakes the macro at tt, 3.3 V and 27 C, steps all four channels at 0, 118.9 and 356.7 krad and prints
+VO of each. ngspice 45 and the SKY130 kit under `$PDK_ROOT` must be installed.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make typical` | the `readout` bench at tt, VO of every channel at every dose |
+| `make corner CORNER=ss VDD=3.0 TEMP=0` | the same at one corner (tt, ss, ff, sf or fs); an unknown corner stops with an error |
+| `make mismatch` | 30 fixed-seed mismatch samples of the channel spread at tt |
+| `make testmode` | the tester's force current into ATB_FORCE, ATB_SENSE against the sensed source |
+| `make sensor` | the sensor characterisation sweep and the check-resistor crossings |
+| `make test` | the project's tests (`pytest`) |
+| `make signoff` | `signoff run signoff/alamon.toml` |
+
+Runs land in `build/run/`, one folder for each bench, corner and seed.
+
+## Sign-off
+
+The project needs `signoff`, the machine's sign-off command, installed beside ngspice. `signoff run
+signoff/alamon.toml` runs every bench at the typical, slow and fast corners of the locked limits in
+`signoff/alamon.limits.toml` (an unedited copy of the locked file) and judges each figure. Only a run
+whose last line is SIGNOFF PASS is signed off. Today's verdict is SIGNOFF OPEN: the rows and parts
+listed in `signoff/pending` are not met or not built yet, among them the behavioural model, the
+sequencer and its flow, and the layout of the mux, sensors and pad pair. CI (`.ci/run`) installs the
+Python packages, runs the sensor characterisation and `make test`, runs `signoff run` on each
+configuration in `signoff/` and prints `signoff/pending`.
+
+## Documents
+
+| file | content |
+|---|---|
+| `doc/design_review.rst` | the review of the plan, each failing case with its fix and covering bench |
+| `doc/sensor.rst` | the sensor geometry, its ZTC point at each corner, the force current and R4 |
+| `doc/sequencer.rst` | the timing that the self-test sequencer must keep |
+| `doc/failures.rst` | design failures met so far, with cause and fix |
