@@ -47,4 +47,9 @@ xoff_mirror mirror ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21
 xoff_first first_out ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xoff_out OUT ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
+* wiring
+c_wire_first first_out VSS 20f  $ estimated wire load
+c_wire_tail tail VDD 10f  $ estimated wire load
+c_wire_out OUT VSS 50f  $ estimated wire load, VO to the macro pin
+
 .ends buffer

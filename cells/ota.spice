@@ -50,4 +50,9 @@ xoff_mirror mirror EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 
 xoff_first first_out EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xoff_miller miller ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
+* wiring
+c_wire_first first_out VSS 20f  $ estimated wire load
+c_wire_tail tail VSS 10f  $ estimated wire load
+c_wire_out OUT VSS 30f  $ estimated wire load
+
 .ends ota

@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each failure met while sizing the first cut is kept here with its cause and its fix, so that the
-same trap is not walked into twice. Figures come from schematic runs of the named deck or block.
+same trap is not walked into twice. Every figure is from a schematic simulation. Where no deck is
+named, it came from a scratch run of the block made while sizing it, which was not kept because the
+circuit it ran has since changed.
 
 Mirror trim legs read 14 % high
 -------------------------------

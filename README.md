@@ -6,7 +6,7 @@ at its zero-temperature-coefficient current. A trimmed cascode mirror forces 2.5
 sensor's source through a Kelvin mux, a two-stage OTA holds that source at VREF = 2.4 V by driving
 the sensor's gate, and a follower buffers the gate voltage to VO. VO therefore equals VREF - VSG, and
 falls by 475 mV as the sensor's threshold moves with dose up to 356.7 krad. The macro draws about
-12 uA at 3.3 V while reading, about 1 nA in power-down, and a production tester reaches every sensor
+12 uA at 3.3 V while reading, about 10 nA in power-down at the fast corner, and a production tester reaches every sensor
 through two protected analog test pads. Every circuit is a hand-sized SPICE netlist on the kit's
 g5v0d10v5 devices.
 
@@ -21,7 +21,34 @@ g5v0d10v5 devices.
  SEL[1:0] PD TEST TRIM[2:0] (VCCD) -> [ctrl: level shifters, decoder, break-before-make]
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below is from `signoff run signoff/alamon.toml` (report `build/signoff/alamon/report.json`),
+on the schematic with estimated wire loads; nothing is extracted from a layout yet, and there is no
+model yet. Where a row runs at three corners, the worst corner is named.
+
+| row | figure | limit | result | worst corner | bench | source |
+|---|---|---|---|---|---|---|
+| function_typical | `readout.dose_error_mv` | at most 2 mV | 0.055 mV | tt | `benches/readout.sp` | schematic |
+| function_corners | `readout.dose_error_mv` | at most 2 mV | 0.130 mV | slow | `benches/readout.sp` | schematic |
+| sense_error | `sense.error_mv` | at most 2 mV | 0.161 mV | slow | `benches/sense.sp` | schematic |
+| atb_error | `testmode.atb_error_mv` | at most 1 mV | 0.719 mV | slow | `benches/testmode.sp` | schematic |
+| channel_spread | `mismatch.spread_mv` | 1 sigma at most 3 mV | 1.87 mV over 30 samples | tt | `benches/mismatch.sp` | schematic |
+| wakeup | `wakeup.settle_us` | at most 100 us | 92.3 us | slow | `benches/wakeup.sp` | schematic |
+| loop_phase_margin | `stability.loop_pm_deg` | at least 50 deg | 70.3 deg | fast | `benches/stability.sp` | schematic |
+| buffer_phase_margin | `stability.buffer_pm_deg` | at least 50 deg | 70.1 deg | fast | `benches/stability.sp` | schematic |
+| active_current | `supply.active_ua` | at most 16 uA | 12.1 uA | tt | `benches/supply.sp` | schematic |
+| pd_current | `supply.pd_na` | at most 100 nA | 10.1 nA | fast | `benches/supply.sp` | schematic |
+| esd_hbm (stretch) | `hbm.internal_peak_v` | at most 5.5 V | 4.78 V | slow | `benches/hbm.sp` | schematic |
+| noise (stretch) | `model.noise_uvrms` | at most 100 uVrms | not built | | | model |
+| model_agreement | `model.vo_error_mv` | at most 2 mV | not built | | | model |
+| sequencer rows | `seq_bench`, `seq_reset`, `seq_flow` | 0 failures, 0 unknowns, 0 violations, slack 0 ns or more | not built | | | |
+
+At tt `make typical` prints VO(0) - VO(356.7 krad) of +475.05 mV on each sensor, against +475.1 mV
+for the bench's dose law. The planted Kelvin slip (`tests/faults/kelvin_slip.patch`) raises the
+sense error to 3.58 mV at the fast corner, and `signoff run` counts it caught. `make mismatch`,
+which draws its own seeds 1 to 30, gives a channel spread of 2.37 mV (1 sigma, schematic), also under
+the 3 mV limit; sign-off draws other seeds.
 
 ## Set-up
 
