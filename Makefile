@@ -1,3 +1,4 @@
+# alamon make targets
 PYTHON ?= python3
 CORNER ?= tt
 VDD ?=

@@ -42,7 +42,8 @@ Rail clamp released during a zap
 
 With a 0.6 us trigger the clamp released before the zap charge had left the floating rail, and the
 internal node reached 5.72 V at the fast corner. A trigger of about 1 us (500 kohm and 2 pF) holds
-the clamp on for the whole pulse, and the worst peak is 4.78 V.
+the clamp on for the whole pulse, and the worst peak is 4.80 V (``hbm`` at the slow corner in the
+sign-off run).
 
 Tester sense path too resistive
 -------------------------------
@@ -50,7 +51,8 @@ Tester sense path too resistive
 At tt ATB_SENSE read 0.56 mV from the sensed source (``testmode``), so the S and TS switches with
 the pad resistor came to 3.3 kohm. In test mode the source sits near 1.7 V, where the pMOS of each
 transmission gate has little overdrive and the 4 um nMOS carried almost nothing. The nMOS of both
-switches is now 16 um wide.
+switches is now 16 um wide, and the worst error is 0.72 mV at the slow corner (``testmode`` in the
+sign-off run).
 
 Open: VCCD fail-safe trips late when VCCD falls slowly
 ------------------------------------------------------

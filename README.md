@@ -23,7 +23,8 @@ g5v0d10v5 devices.
 
 ## Results
 
-Every figure below is from `signoff run signoff/alamon.toml` (report `build/signoff/alamon/report.json`),
+Every figure below is from the `signoff run signoff/alamon.toml` of `.ci/run` on a clean clone (report
+`build/signoff/alamon/report.json`, verdict SIGNOFF OPEN),
 on the schematic with estimated wire loads; nothing is extracted from a layout yet, and there is no
 model yet. Where a row runs at three corners, the worst corner is named.
 
@@ -34,12 +35,12 @@ model yet. Where a row runs at three corners, the worst corner is named.
 | sense_error | `sense.error_mv` | at most 2 mV | 0.161 mV | slow | `benches/sense.sp` | schematic |
 | atb_error | `testmode.atb_error_mv` | at most 1 mV | 0.719 mV | slow | `benches/testmode.sp` | schematic |
 | channel_spread | `mismatch.spread_mv` | 1 sigma at most 3 mV | 1.87 mV over 30 samples | tt | `benches/mismatch.sp` | schematic |
-| wakeup | `wakeup.settle_us` | at most 100 us | 92.3 us | slow | `benches/wakeup.sp` | schematic |
-| loop_phase_margin | `stability.loop_pm_deg` | at least 50 deg | 70.3 deg | fast | `benches/stability.sp` | schematic |
-| buffer_phase_margin | `stability.buffer_pm_deg` | at least 50 deg | 70.1 deg | fast | `benches/stability.sp` | schematic |
+| wakeup | `wakeup.settle_us` | at most 100 us | 92.2 us | slow | `benches/wakeup.sp` | schematic |
+| loop_phase_margin | `stability.loop_pm_deg` | at least 50 deg | 70.2 deg | fast | `benches/stability.sp` | schematic |
+| buffer_phase_margin | `stability.buffer_pm_deg` | at least 50 deg | 69.8 deg | fast | `benches/stability.sp` | schematic |
 | active_current | `supply.active_ua` | at most 16 uA | 12.1 uA | tt | `benches/supply.sp` | schematic |
 | pd_current | `supply.pd_na` | at most 100 nA | 10.1 nA | fast | `benches/supply.sp` | schematic |
-| esd_hbm (stretch) | `hbm.internal_peak_v` | at most 5.5 V | 4.78 V | slow | `benches/hbm.sp` | schematic |
+| esd_hbm (stretch) | `hbm.internal_peak_v` | at most 5.5 V | 4.80 V | slow | `benches/hbm.sp` | schematic |
 | noise (stretch) | `model.noise_uvrms` | at most 100 uVrms | not built | | | model |
 | model_agreement | `model.vo_error_mv` | at most 2 mV | not built | | | model |
 | sequencer rows | `seq_bench`, `seq_reset`, `seq_flow` | 0 failures, 0 unknowns, 0 violations, slack 0 ns or more | not built | | | |
