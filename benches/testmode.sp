@@ -7,11 +7,12 @@
 vdd vdd 0 pwl(0 0 2u {vdd})
 vccd vccd 0 pwl(0 0 2u {vccd})
 
-* test mode from 10 us, 200 us on each channel
+* test mode from 10 us, 400 us on the first channel and 200 us on each other
+* The first channel starts with both tester capacitors empty, so it is given twice the time.
 v_pd pd_source 0 pwl(0 0 2u {vccd} 10u {vccd} 10.01u 0)
 v_test test_source 0 pwl(0 0 2u {vccd})
-v_sel0 sel0_source 0 pwl(0 0 210u 0 210.01u {vccd} 410u {vccd} 410.01u 0 610u 0 610.01u {vccd})
-v_sel1 sel1_source 0 pwl(0 0 410u 0 410.01u {vccd})
+v_sel0 sel0_source 0 pwl(0 0 410u 0 410.01u {vccd} 610u {vccd} 610.01u 0 810u 0 810.01u {vccd})
+v_sel1 sel1_source 0 pwl(0 0 610u 0 610.01u {vccd})
 v_trim2 trim2_source 0 pwl(0 0 2u {vccd})
 v_trim1 trim1_source 0 0
 v_trim0 trim0_source 0 0
@@ -27,17 +28,17 @@ c_sense atb_sense 0 100p
 .save v(atb_sense) v(s1) v(s2) v(s3) v(s4)
 .control
 set num_threads=1
-tran 0.2u 810u uic
+tran 0.2u 1010u uic
 let error = v(atb_sense) - v(s1)
-meas tran error_ch1 avg error from=200u to=209u
+meas tran error_ch1 avg error from=400u to=409u
 let error = v(atb_sense) - v(s2)
-meas tran error_ch2 avg error from=400u to=409u
+meas tran error_ch2 avg error from=600u to=609u
 let error = v(atb_sense) - v(s3)
-meas tran error_ch3 avg error from=600u to=609u
+meas tran error_ch3 avg error from=800u to=809u
 let error = v(atb_sense) - v(s4)
-meas tran error_ch4 avg error from=800u to=809u
-meas tran source_ch1 avg v(s1) from=200u to=209u
-meas tran source_ch4 avg v(s4) from=800u to=809u
+meas tran error_ch4 avg error from=1000u to=1009u
+meas tran source_ch1 avg v(s1) from=400u to=409u
+meas tran source_ch4 avg v(s4) from=1000u to=1009u
 let errors_mv = 1000*abs(vector(4))
 let errors_mv[0] = 1000*abs(error_ch1)
 let errors_mv[1] = 1000*abs(error_ch2)

@@ -50,9 +50,20 @@ Tester sense path too resistive
 
 At tt ATB_SENSE read 0.56 mV from the sensed source (``testmode``), so the S and TS switches with
 the pad resistor came to 3.3 kohm. In test mode the source sits near 1.7 V, where the pMOS of each
-transmission gate has little overdrive and the 4 um nMOS carried almost nothing. The nMOS of both
-switches is now 16 um wide, and the worst error is 0.72 mV at the slow corner (``testmode`` in the
-sign-off run).
+transmission gate has little overdrive and the 4 um nMOS carried almost nothing, and at ss and 0 C
+the nMOS is nearly off from body effect. Widening the nMOS to 16 um still left 0.72 mV at the slow
+corner in the first sign-off run. An operating point of one gate at ss, 0 C and 1.67 V gave
+804 ohm with a 24 um pMOS and 519 ohm with 48 um, so R(S) + R(TS) was 1.6 kohm against 1.5 kohm in
+the plan. Both pMOS are now 48 um wide.
+
+Test-mode reading taken before the node settled
+-----------------------------------------------
+
+The same 0.72 mV was on the first channel only. Test mode starts with both tester capacitors
+empty, and the sensed source, loaded by 200 pF through 1/gm of the diode-connected sensor, was
+still rising by about 1 mV/us when the bench read it at 200 us (a probe of the deck at ss read
+1.72 V at 200 us and 1.77 V at 390 us). The bench now gives the first channel 400 us. With both
+fixes ``testmode`` reads 0.28 mV at ss (one run of the bench through ``scripts/run_bench.py``).
 
 Open: VCCD fail-safe trips late when VCCD falls slowly
 ------------------------------------------------------
