@@ -33,13 +33,13 @@ model yet. Where a row runs at three corners, the worst corner is named.
 | function_typical | `readout.dose_error_mv` | at most 2 mV | 0.055 mV | tt | `benches/readout.sp` | schematic |
 | function_corners | `readout.dose_error_mv` | at most 2 mV | 0.130 mV | slow | `benches/readout.sp` | schematic |
 | sense_error | `sense.error_mv` | at most 2 mV | 0.161 mV | slow | `benches/sense.sp` | schematic |
-| atb_error | `testmode.atb_error_mv` | at most 1 mV | 0.719 mV | slow | `benches/testmode.sp` | schematic |
+| atb_error | `testmode.atb_error_mv` | at most 1 mV | 0.284 mV | slow | `benches/testmode.sp` | schematic |
 | channel_spread | `mismatch.spread_mv` | 1 sigma at most 3 mV | 1.87 mV over 30 samples | tt | `benches/mismatch.sp` | schematic |
-| wakeup | `wakeup.settle_us` | at most 100 us | 92.2 us | slow | `benches/wakeup.sp` | schematic |
-| loop_phase_margin | `stability.loop_pm_deg` | at least 50 deg | 70.2 deg | fast | `benches/stability.sp` | schematic |
+| wakeup | `wakeup.settle_us` | at most 100 us | 92.3 us | slow | `benches/wakeup.sp` | schematic |
+| loop_phase_margin | `stability.loop_pm_deg` | at least 50 deg | 69.2 deg | fast | `benches/stability.sp` | schematic |
 | buffer_phase_margin | `stability.buffer_pm_deg` | at least 50 deg | 69.8 deg | fast | `benches/stability.sp` | schematic |
 | active_current | `supply.active_ua` | at most 16 uA | 12.1 uA | tt | `benches/supply.sp` | schematic |
-| pd_current | `supply.pd_na` | at most 100 nA | 10.1 nA | fast | `benches/supply.sp` | schematic |
+| pd_current | `supply.pd_na` | at most 100 nA | 10.2 nA | fast | `benches/supply.sp` | schematic |
 | esd_hbm (stretch) | `hbm.internal_peak_v` | at most 5.5 V | 4.80 V | slow | `benches/hbm.sp` | schematic |
 | noise (stretch) | `model.noise_uvrms` | at most 100 uVrms | not built | | | model |
 | model_agreement | `model.vo_error_mv` | at most 2 mV | not built | | | model |
