@@ -4,17 +4,12 @@
 .include irradiated_sensors.spice
 .include ../cells/readout.spice
 
-* supplies and references
+* supplies
 vdd vdd 0 {vdd}
 vccd vccd 0 {vccd}
-vref_source vref_source 0 2.4
-rvref vref_source vref 1k
-cvref vref 0 10p
-iref iref 0 1u
-riref iref 0 100meg
-ciref iref 0 1p
+.include bench_sources.spice
 
-* static logic inputs through 1 kohm
+* static logic inputs
 v_sel1 sel1_source 0 {sel1*vccd}
 v_sel0 sel0_source 0 {sel0*vccd}
 v_pd pd_source 0 0
@@ -22,13 +17,6 @@ v_test test_source 0 0
 v_trim2 trim2_source 0 {vccd}
 v_trim1 trim1_source 0 {trim1*vccd}
 v_trim0 trim0_source 0 {trim0*vccd}
-rsel1 sel1_source sel1 1k
-rsel0 sel0_source sel0 1k
-rpd pd_source pd 1k
-rtest test_source test 1k
-rtrim2 trim2_source trim2 1k
-rtrim1 trim1_source trim1 1k
-rtrim0 trim0_source trim0 1k
 
 * the readout's blocks, with the loop opened at the OTA output
 xctrl vdd vccd 0 sel1 sel0 pd test trim2 trim1 trim0 en enb chk chkb tt ttb

@@ -20,7 +20,8 @@ def standin_deck(tmp_path, bench, params="", fixture=None):
     benches = tmp_path / "benches"
     benches.mkdir()
     (tmp_path / "cells").symlink_to(ROOT / "cells")
-    shutil.copy(ROOT / "benches" / "irradiated_sensors.spice", benches)
+    for name in ("irradiated_sensors.spice", "bench_sources.spice"):
+        shutil.copy(ROOT / "benches" / name, benches)
     macro = (ROOT / "benches" / "macro_bench.spice").read_text()
     assert ".include ../cells/readout.spice" in macro
     macro = macro.replace(".include ../cells/readout.spice", fixture or f".include {STANDIN}")
