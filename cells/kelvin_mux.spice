@@ -1,45 +1,45 @@
 * alamon Kelvin mux
-.subckt kelvin_mux FORCE SENSE GATE S1 G1 S2 G2 S3 G3 S4 G4 FORCE_INT SENSE_INT FS1 FSB1 G1ON G1ONB ZG1 ZS1 FS2 FSB2 G2ON G2ONB ZG2 ZS2 FS3 FSB3 G3ON G3ONB ZG3 ZS3 FS4 FSB4 G4ON G4ONB ZG4 ZS4 TT TTB VDD VSS
+.subckt kelvin_mux FORCE SENSE GATE F1 K1 G1 F2 K2 G2 F3 K3 G3 F4 K4 G4 FORCE_INT SENSE_INT FS1 FSB1 G1ON G1ONB ZG1 ZS1 FS2 FSB2 G2ON G2ONB ZG2 ZS2 FS3 FSB3 G3ON G3ONB ZG3 ZS3 FS4 FSB4 G4ON G4ONB ZG4 ZS4 TT TTB VDD VSS
 
 * channel 1
-xforce_p1 FORCE FSB1 S1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17  $ pMOS carries I_F at 2.4 V, drop near 3.5 mV
-xforce_n1 FORCE FS1 S1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5  $ helps only below 2 V (test mode)
-xsense_p1 SENSE FSB1 S1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 ad=24 as=24 pd=97 ps=97  $ R(S) + R(TS) under 1.5 kohm at ss, 1.7 V
-xsense_n1 SENSE FS1 S1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=8 as=8 pd=33 ps=33  $ carries the ATB_SENSE load current near 1.7 V
+xforce_p1 FORCE FSB1 F1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17  $ pMOS carries I_F at 2.4 V, drop near 3.5 mV
+xforce_n1 FORCE FS1 F1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5  $ helps only below 2 V (test mode)
+xsense_p1 SENSE FSB1 K1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 ad=24 as=24 pd=97 ps=97  $ R(S) + R(TS) under 1.5 kohm at ss, 1.7 V
+xsense_n1 SENSE FS1 K1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=8 as=8 pd=33 ps=33  $ carries the ATB_SENSE load current near 1.7 V
 xgate_n1 GATE G1ON G1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9  $ no DC current; gate bus 0.05 to 1.6 V
 xgate_p1 GATE G1ONB G1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 xpark_gate1 G1 ZG1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3  $ parks hold only leakage
-xpark_source1 S1 ZS1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xpark_source1 F1 ZS1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
 * channel 2
-xforce_p2 FORCE FSB2 S2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
-xforce_n2 FORCE FS2 S2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-xsense_p2 SENSE FSB2 S2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 ad=24 as=24 pd=97 ps=97
-xsense_n2 SENSE FS2 S2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=8 as=8 pd=33 ps=33
+xforce_p2 FORCE FSB2 F2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
+xforce_n2 FORCE FS2 F2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xsense_p2 SENSE FSB2 K2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 ad=24 as=24 pd=97 ps=97
+xsense_n2 SENSE FS2 K2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=8 as=8 pd=33 ps=33
 xgate_n2 GATE G2ON G2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 xgate_p2 GATE G2ONB G2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 xpark_gate2 G2 ZG2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xpark_source2 S2 ZS2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xpark_source2 F2 ZS2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
 * channel 3
-xforce_p3 FORCE FSB3 S3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
-xforce_n3 FORCE FS3 S3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-xsense_p3 SENSE FSB3 S3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 ad=24 as=24 pd=97 ps=97
-xsense_n3 SENSE FS3 S3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=8 as=8 pd=33 ps=33
+xforce_p3 FORCE FSB3 F3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
+xforce_n3 FORCE FS3 F3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xsense_p3 SENSE FSB3 K3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 ad=24 as=24 pd=97 ps=97
+xsense_n3 SENSE FS3 K3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=8 as=8 pd=33 ps=33
 xgate_n3 GATE G3ON G3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 xgate_p3 GATE G3ONB G3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 xpark_gate3 G3 ZG3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xpark_source3 S3 ZS3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xpark_source3 F3 ZS3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
 * channel 4
-xforce_p4 FORCE FSB4 S4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
-xforce_n4 FORCE FS4 S4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-xsense_p4 SENSE FSB4 S4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 ad=24 as=24 pd=97 ps=97
-xsense_n4 SENSE FS4 S4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=8 as=8 pd=33 ps=33
+xforce_p4 FORCE FSB4 F4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
+xforce_n4 FORCE FS4 F4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xsense_p4 SENSE FSB4 K4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 ad=24 as=24 pd=97 ps=97
+xsense_n4 SENSE FS4 K4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=8 as=8 pd=33 ps=33
 xgate_n4 GATE G4ON G4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=48 l=0.5 ad=24 as=24 pd=97 ps=97  $ carries I_F, drop under 0.5 mV
 xgate_p4 GATE G4ONB G4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 ad=12 as=12 pd=49 ps=49
 xpark_gate4 G4 ZG4 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xpark_source4 S4 ZS4 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xpark_source4 F4 ZS4 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
 * tester switches
 xtf_p FORCE TTB FORCE_INT VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17  $ forced current 2.5 uA

@@ -5,6 +5,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ("xctrl", "xmirror", "xota", "xmux", "xbuffer", "xpads")
 
+# the readout's force and sense wires meet at the sensor's source, which the bench names s1 to s4
+READOUT_NETS = {"vss": "0"}
+READOUT_NETS.update({f"{wire}{channel}": f"s{channel}" for wire in "fk" for channel in "1234"})
+
 
 def instances(path, renames):
     """Instance name to its nets and cell, with continuation lines joined and nets renamed."""
@@ -23,7 +27,7 @@ def instances(path, renames):
 
 
 def test_stability_bench_matches_the_readout_but_for_its_probes():
-    readout = instances(ROOT / "cells" / "readout.spice", {"vss": "0"})
+    readout = instances(ROOT / "cells" / "readout.spice", READOUT_NETS)
     bench = instances(ROOT / "benches" / "stability.sp", {"ota_out": "gate", "feedback": "vo"})
     assert set(readout) == set(BLOCKS)
     assert bench == readout
@@ -33,6 +37,6 @@ def test_a_rewired_block_is_seen(tmp_path):
     changed = tmp_path / "stability.sp"
     text = (ROOT / "benches" / "stability.sp").read_text()
     changed.write_text(text.replace("xota vdd 0 vref sense ota_out", "xota vdd 0 sense vref ota_out"))
-    readout = instances(ROOT / "cells" / "readout.spice", {"vss": "0"})
+    readout = instances(ROOT / "cells" / "readout.spice", READOUT_NETS)
     bench = instances(changed, {"ota_out": "gate", "feedback": "vo"})
     assert bench != readout

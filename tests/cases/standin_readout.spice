@@ -6,11 +6,11 @@
 .param tau1=1u tau2=1u tau3=1u tau4=1u pd_fall=10u
 
 .subckt readout VDD VSS VCCD VREF IREF SEL1 SEL0 PD TEST TRIM2 TRIM1 TRIM0 VO ATB_FORCE ATB_SENSE
-+ S1 G1 S2 G2 S3 G3 S4 G4
-vsource1 S1 VSS 2.4
-vsource2 S2 VSS 2.4
-vsource3 S3 VSS 2.4
-vsource4 S4 VSS 2.4
++ F1 K1 G1 F2 K2 G2 F3 K3 G3 F4 K4 G4
+vsource1 F1 VSS 2.4
+vsource2 F2 VSS 2.4
+vsource3 F3 VSS 2.4
+vsource4 F4 VSS 2.4
 vgate1 G1 VSS {0.65 - (1 + gain1)*0.5*(1 - exp(-dose/118.9))}
 vgate2 G2 VSS {0.65 - (1 + gain2)*0.5*(1 - exp(-dose/118.9))}
 vgate3 G3 VSS {0.65 - (1 + gain3)*0.5*(1 - exp(-dose/118.9))}
