@@ -1,5 +1,4 @@
 * HBM zap of the test pads
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/pad_pair.spice
 
 * A step in series with an uncharged 100 pF stands for the charged 100 pF switched onto

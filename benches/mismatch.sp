@@ -1,5 +1,4 @@
 * alamon channel spread
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .param vdd=3.3 vccd=1.8 dose=0
 .include macro_bench.spice
 

@@ -1,6 +1,5 @@
 * alamon dose readout
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=3.3 vccd=1.8 dose=0
+.param vdd=3.3 vccd=1.8 dose=0 trim2=1 trim1=0 trim0=0
 .include macro_bench.spice
 
 * supplies rise in 2 us
@@ -12,33 +11,56 @@ v_pd pd_source 0 pwl(0 0 2u {vccd} 10u {vccd} 10.01u 0)
 v_test test_source 0 0
 v_sel0 sel0_source 0 pwl(0 0 160u 0 160.01u {vccd} 310u {vccd} 310.01u 0 460u 0 460.01u {vccd})
 v_sel1 sel1_source 0 pwl(0 0 310u 0 310.01u {vccd})
-v_trim2 trim2_source 0 pwl(0 0 2u {vccd})
-v_trim1 trim1_source 0 0
-v_trim0 trim0_source 0 0
+v_trim2 trim2_source 0 pwl(0 0 2u {trim2*vccd})
+v_trim1 trim1_source 0 pwl(0 0 2u {trim1*vccd})
+v_trim0 trim0_source 0 pwl(0 0 2u {trim0*vccd})
 
 .option method=gear
 .save v(vo)
 .control
 set num_threads=1
-let vo_read = vector(12)
+
+* rows 0 to 2: trim code 4 at 0, 118.9 and 356.7 krad; rows 3 and 4: code 0; rows 5 and 6: code 7
+let vo_read = vector(28)
 set run = 0
-foreach krad 0 118.9 356.7
-  alterparam dose = $krad
-  reset
-  tran 0.2u 610u uic
-  meas tran vo_ch1 avg v(vo) from=150u to=159u
-  meas tran vo_ch2 avg v(vo) from=300u to=309u
-  meas tran vo_ch3 avg v(vo) from=450u to=459u
-  meas tran vo_ch4 avg v(vo) from=600u to=609u
-  let const.vo_read[4*$run] = vo_ch1
-  let const.vo_read[4*$run+1] = vo_ch2
-  let const.vo_read[4*$run+2] = vo_ch3
-  let const.vo_read[4*$run+3] = vo_ch4
-  let next = $run + 1
-  set run = "$&next"
+foreach code 4 0 7
+  if $code = 4
+    alterparam trim2 = 1
+    alterparam trim1 = 0
+    alterparam trim0 = 0
+    set doses = ( 0 118.9 356.7 )
+  end
+  if $code = 0
+    alterparam trim2 = 0
+    alterparam trim1 = 0
+    alterparam trim0 = 0
+    set doses = ( 0 356.7 )
+  end
+  if $code = 7
+    alterparam trim2 = 1
+    alterparam trim1 = 1
+    alterparam trim0 = 1
+    set doses = ( 0 356.7 )
+  end
+  foreach krad $doses
+    alterparam dose = $krad
+    reset
+    tran 0.2u 610u uic
+    meas tran vo_ch1 avg v(vo) from=150u to=159u
+    meas tran vo_ch2 avg v(vo) from=300u to=309u
+    meas tran vo_ch3 avg v(vo) from=450u to=459u
+    meas tran vo_ch4 avg v(vo) from=600u to=609u
+    echo "progress: code $code, $krad krad, VO of channels 1 to 4: $&vo_ch1 $&vo_ch2 $&vo_ch3 $&vo_ch4 V"
+    let const.vo_read[4*$run] = vo_ch1
+    let const.vo_read[4*$run+1] = vo_ch2
+    let const.vo_read[4*$run+2] = vo_ch3
+    let const.vo_read[4*$run+3] = vo_ch4
+    let next = $run + 1
+    set run = "$&next"
+  end
 end
 
-* print every channel at every dose
+* print every channel at every dose of code 4
 setplot const
 let vo_ch1_0krad = vo_read[0]
 let vo_ch2_0krad = vo_read[1]
@@ -65,22 +87,34 @@ echo "vo_ch2_356krad = $&vo_ch2_356krad"
 echo "vo_ch3_356krad = $&vo_ch3_356krad"
 echo "vo_ch4_356krad = $&vo_ch4_356krad"
 
-* dose error of the three sensors against the bench law
+* dose error of the three sensors against the bench law, at every code
 let shift_mid = 0.5*(1 - exp(-1))
 let shift_high = 0.5*(1 - exp(-3))
 let error_mid = abs(vo_read[0,2] - vo_read[4,6] - shift_mid)
 let error_high = abs(vo_read[0,2] - vo_read[8,10] - shift_high)
+let error_code0 = abs(vo_read[12,14] - vo_read[16,18] - shift_high)
+let error_code7 = abs(vo_read[20,22] - vo_read[24,26] - shift_high)
 let worst = maximum(error_mid)
 if maximum(error_high) > worst
   let worst = maximum(error_high)
 end
+if maximum(error_code0) > worst
+  let worst = maximum(error_code0)
+end
+if maximum(error_code7) > worst
+  let worst = maximum(error_code7)
+end
 let worst_mv = 1000*worst
+let code0_error_mv = 1000*maximum(error_code0)
+let code7_error_mv = 1000*maximum(error_code7)
 let swing_ch1_mv = 1000*(vo_ch1_0krad - vo_ch1_356krad)
 let swing_ch2_mv = 1000*(vo_ch2_0krad - vo_ch2_356krad)
 let swing_ch3_mv = 1000*(vo_ch3_0krad - vo_ch3_356krad)
 echo "swing_ch1_mv = $&swing_ch1_mv"
 echo "swing_ch2_mv = $&swing_ch2_mv"
 echo "swing_ch3_mv = $&swing_ch3_mv"
+echo "code0_error_mv = $&code0_error_mv"
+echo "code7_error_mv = $&code7_error_mv"
 echo "dose_error_mv = $&worst_mv"
 .endc
 .end

@@ -1,5 +1,4 @@
 * alamon loop stability
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=3.3 vccd=1.8 dose=0 sel1=0 sel0=0 trim1=0 trim0=0 vinj=1 iinj=0 buffer_vinj=0 buffer_iinj=0
 .include irradiated_sensors.spice
 .include ../cells/readout.spice

@@ -1,5 +1,4 @@
 * alamon wake-up
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=3.3 vccd=1.8 dose=0 sel0=0 sel1=0
 .include macro_bench.spice
 

@@ -1,5 +1,4 @@
 * check resistor R4 at the trim ends
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/tid_sensors.spice
 .param vdd=3.3 vccd=1.8
 

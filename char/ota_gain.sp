@@ -1,5 +1,4 @@
 * OTA open-loop gain against output level
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/ota.spice
 .param vdd=3.3 vccd=1.8 vtarget_mv=400
 .option reltol=1e-6 vntol=1e-9 abstol=1e-15

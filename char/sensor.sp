@@ -1,5 +1,4 @@
 * sensor candidates against temperature
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 * each candidate is one instance, source at VREF, well on source, drain at VSS
 vsource source 0 2.4
@@ -33,5 +32,6 @@ foreach celsius 0 27 70
   let w500l08 = i(vw500l08)
   wrdata sensor_{$celsius}.txt vsg w042l20 w050l16 w075l16 w100l16 w100l08 w500l08
 end
+echo "swept_temperatures = 3"
 .endc
 .end

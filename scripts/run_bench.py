@@ -9,7 +9,6 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 
 # process: (res and cap corner, vdd, temp, vccd), as the locked corners pair them
 CORNERS = {
@@ -23,9 +22,18 @@ RESCAP_FILE = {"nom": "typical", "high": "high", "low": "low"}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
+def kit_models():
+    """The kit's combined model folder, under $PDK_ROOT."""
+    if not os.environ.get("PDK_ROOT"):
+        raise SystemExit("run_bench: PDK_ROOT is not set")
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
+    if not kit.is_dir():
+        raise SystemExit(f"run_bench: no SKY130 kit at {kit}")
+    return kit
+
+
 def model_header(process, rescap, mismatch, seed):
-    if not KIT.is_dir():
-        raise SystemExit(f"run_bench: no SKY130 kit at {KIT}")
+    kit = kit_models()
     rc = RESCAP_FILE[rescap]
     lines = [
         f".param MC_MM_SWITCH={1 if mismatch else 0}",
@@ -33,29 +41,31 @@ def model_header(process, rescap, mismatch, seed):
         ".param corner_factor=1",
         ".param process_mc_factor=1",
         ".param mismatch_factor=1",
-        f".include {KIT}/continuous/parameters_fet_{process}.spice",
-        f".include {KIT}/continuous/parameters_res_{rescap}.spice",
-        f".include {KIT}/continuous/parameters_cap_{rescap}.spice",
+        f".include {kit}/continuous/parameters_fet_{process}.spice",
+        f".include {kit}/continuous/parameters_res_{rescap}.spice",
+        f".include {kit}/continuous/parameters_cap_{rescap}.spice",
     ]
     for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
-        lines.append(f".include {KIT}/continuous/models_{part}.spice")
+        lines.append(f".include {kit}/continuous/models_{part}.spice")
     lines += [
-        f".include {KIT}/corners/{process}.spice",
-        f".include {KIT}/corners/{process}/specialized_cells.spice",
-        f".include {KIT}/rescap/res_{rc}__cap_{rc}.spice",
-        f".include {KIT}/rescap/res_{rc}__cap_{rc}__lin.spice",
+        f".include {kit}/corners/{process}.spice",
+        f".include {kit}/corners/{process}/specialized_cells.spice",
+        f".include {kit}/rescap/res_{rc}__cap_{rc}.spice",
+        f".include {kit}/rescap/res_{rc}__cap_{rc}__lin.spice",
         f".option seed={seed}",
     ]
     return lines
 
 
-def corner_deck(deck, process, vdd, temp, vccd, mismatch, seed):
-    rescap = CORNERS[process][0]
-    out = []
-    for line in deck.read_text().splitlines():
-        if line.lower().startswith(".lib "):
-            out += model_header(process, rescap, mismatch, seed)
-            continue
+def corner_deck(deck, process, vdd, temp, vccd, mismatch, seed, rescap=None):
+    rescap = rescap or CORNERS[process][0]
+    lines = deck.read_text().splitlines()
+    if any(line.lower().startswith(".lib ") for line in lines):
+        raise SystemExit(f"run_bench: {deck.name} names its own models; the runner supplies them")
+
+    # the models follow the title line
+    out = lines[:1] + model_header(process, rescap, mismatch, seed)
+    for line in lines[1:]:
         match = re.match(r"(?i)^\.include\s+(\S+)", line)
         if match and not os.path.isabs(match.group(1)):
             line = f".include {(deck.parent / match.group(1)).resolve()}"
@@ -67,9 +77,12 @@ def corner_deck(deck, process, vdd, temp, vccd, mismatch, seed):
     return "\n".join(out) + "\n"
 
 
-def run(deck, process="tt", vdd=None, temp=None, vccd=None, mismatch=False, seed=1, folder=None):
+def run(deck, process="tt", vdd=None, temp=None, vccd=None, mismatch=False, seed=1, folder=None,
+        rescap=None, echo=False):
     if process not in CORNERS:
         raise SystemExit(f"run_bench: unknown corner '{process}' (one of {', '.join(CORNERS)})")
+    if rescap is not None and rescap not in RESCAP_FILE:
+        raise SystemExit(f"run_bench: unknown resistor and capacitor corner '{rescap}' (one of {', '.join(RESCAP_FILE)})")
     deck = Path(deck).resolve()
     if not deck.is_file():
         raise SystemExit(f"run_bench: no deck {deck}")
@@ -77,21 +90,30 @@ def run(deck, process="tt", vdd=None, temp=None, vccd=None, mismatch=False, seed
     vdd = vdd_default if vdd is None else vdd
     temp = temp_default if temp is None else temp
     vccd = vccd_default if vccd is None else vccd
-    folder = Path(folder or ROOT / "build" / "run" / f"{deck.stem}_{process}_{vdd:g}V_{temp:g}C_s{seed}")
+    rescap_name = "" if rescap is None else f"_r{rescap}"
+    folder = Path(folder or ROOT / "build" / "run" / f"{deck.stem}_{process}{rescap_name}_{vdd:g}V_{temp:g}C_s{seed}")
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(corner_deck(deck, process, vdd, temp, vccd, mismatch, seed))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
+    (folder / "run.sp").write_text(corner_deck(deck, process, vdd, temp, vccd, mismatch, seed, rescap))
+
+    # stream the figures as ngspice prints them, so a long deck shows its progress
+    output = []
+    figures = {}
+    with subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True) as process_handle:
+        for line in process_handle.stdout:
+            output.append(line)
+            match = FIGURE.match(line)
+            if match:
+                figures[match.group(1)] = float(match.group(2))
+                if echo:
+                    print(f"{match.group(1)} = {float(match.group(2)):.6g}", flush=True)
+            elif echo and line.startswith("progress: "):
+                print(line[len("progress: "):].rstrip(), flush=True)
+    (folder / "run.log").write_text("".join(output))
+    errors = [line.strip() for line in output if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE)]
+    if process_handle.returncode != 0 or errors:
         raise SystemExit(f"run_bench: ngspice failed on {deck.name} at {process}; see {folder / 'run.log'}\n"
                          + "\n".join(errors[:5]))
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
     if not figures:
         raise SystemExit(f"run_bench: {deck.name} printed no figure; see {folder / 'run.log'}")
     return figures
@@ -106,11 +128,11 @@ def main():
     parser.add_argument("--vccd", type=float)
     parser.add_argument("--mismatch", action="store_true")
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--rescap", help="resistor and capacitor corner (nom, high, low), default the corner's own")
     args = parser.parse_args()
     print(f"running {args.deck} at {args.corner}", flush=True)
-    figures = run(args.deck, args.corner, args.vdd, args.temp, args.vccd, args.mismatch, args.seed)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    run(args.deck, args.corner, args.vdd, args.temp, args.vccd, args.mismatch, args.seed,
+        rescap=args.rescap, echo=True)
 
 
 if __name__ == "__main__":

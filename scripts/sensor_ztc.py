@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 """Zero-temperature-coefficient point of the sensor candidates."""
 
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from run_bench import ROOT, run  # noqa: E402
+
 DECK = ROOT / "char" / "sensor.sp"
 CANDIDATES = [(0.42, 20), (0.5, 16), (0.75, 16), (1.0, 16), (1.0, 8), (5.0, 8)]
 CHOSEN = (0.5, 16, 8)
@@ -35,12 +36,9 @@ def ztc(vsg, cold, warm, hot):
 
 def characterise(process):
     folder = ROOT / "build" / "sensor" / process
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = DECK.read_text().replace("sky130.lib.spice tt", f"sky130.lib.spice {process}")
-    (folder / "sensor.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "sensor.sp"], cwd=folder, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise SystemExit(f"sensor_ztc: ngspice failed at {process}; see {folder}")
+    for celsius in TEMPERATURES:
+        (folder / f"sensor_{celsius}.txt").unlink(missing_ok=True)
+    run(DECK, process, folder=folder)
     data = {}
     for celsius in TEMPERATURES:
         table = np.loadtxt(folder / f"sensor_{celsius}.txt", skiprows=1)

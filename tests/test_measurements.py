@@ -50,6 +50,13 @@ def test_readout_picks_the_worst_sensor_in_either_order(tmp_path, gains, worst):
     assert result["dose_error_mv"] == pytest.approx(1000 * worst * SHIFT_HIGH, rel=1e-3)
 
 
+def test_readout_sees_an_error_at_trim_code_7_alone(tmp_path):
+    result = figures(tmp_path, "readout", ".param code7_gain=0.01")
+    assert result["code7_error_mv"] == pytest.approx(10 * SHIFT_HIGH, rel=1e-3)
+    assert result["code0_error_mv"] == pytest.approx(0.0, abs=0.01)
+    assert result["dose_error_mv"] == pytest.approx(10 * SHIFT_HIGH, rel=1e-3)
+
+
 def test_readout_catches_a_swapped_dose_sign(tmp_path):
     result = figures(tmp_path, "readout", ".param gain1=-2 gain2=-2 gain3=-2")
     assert result["swing_ch1_mv"] == pytest.approx(-1000 * SHIFT_HIGH, abs=0.05)
@@ -72,11 +79,16 @@ def test_atb_error_is_the_worst_channel(tmp_path, offsets, worst):
 
 @pytest.mark.parametrize("taus, worst", [((10e-6, 5e-6, 5e-6, 5e-6), 0), ((5e-6, 5e-6, 5e-6, 10e-6), 3)])
 def test_wakeup_settling_of_a_known_exponential(tmp_path, taus, worst):
-    params = ".param pd_fall=1.01m tau1={} tau2={} tau3={} tau4={}".format(*taus)
+    params = ".param tau1={} tau2={} tau3={} tau4={}".format(*taus)
     result = figures(tmp_path, "wakeup", params)
     finals = [0.65, 0.65, 0.65, 0.74]
     expected = taus[worst] * math.log(finals[worst] / 1e-3) * 1e6
     assert result["settle_us"] == pytest.approx(expected, abs=1.0)
+
+
+def test_wakeup_refuses_a_macro_that_never_powers_down(tmp_path):
+    with pytest.raises(SystemExit):
+        figures(tmp_path, "wakeup", ".param never_off=1")
 
 
 def test_a_missing_macro_fails(tmp_path):

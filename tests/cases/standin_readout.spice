@@ -1,9 +1,11 @@
 * readout stand-in with known answers
-* Each sensor gate is held at 0.65 V less its dose shift times (1 + gain_k), every source at 2.4 V,
-* VO follows the selected gate plus offset_k and ATB_SENSE sits offset_k above 2.4 V, with a first-order wake-up of time constant tau_k
-* from the moment PD falls (pd_fall).
+* Each sensor gate is held at 0.65 V less its dose shift times (1 + gain_k), plus code7_gain while TRIM0 is
+* high, every source at 2.4 V,
+* VO follows the selected gate plus offset_k and ATB_SENSE sits offset_k above 2.4 V. VO is 0 while PD is
+* high and wakes with a first-order step of time constant tau_k from the moment PD falls, or never powers
+* down at all with never_off=1.
 .param gain1=0 gain2=0 gain3=0 offset1=0 offset2=0 offset3=0 offset4=0
-.param tau1=1u tau2=1u tau3=1u tau4=1u pd_fall=10u
+.param tau1=1u tau2=1u tau3=1u tau4=1u code7_gain=0 never_off=0
 
 .subckt readout VDD VSS VCCD VREF IREF SEL1 SEL0 PD TEST TRIM2 TRIM1 TRIM0 VO ATB_FORCE ATB_SENSE
 + F1 K1 G1 F2 K2 G2 F3 K3 G3 F4 K4 G4
@@ -11,15 +13,17 @@ vsource1 F1 VSS 2.4
 vsource2 F2 VSS 2.4
 vsource3 F3 VSS 2.4
 vsource4 F4 VSS 2.4
-vgate1 G1 VSS {0.65 - (1 + gain1)*0.5*(1 - exp(-dose/118.9))}
-vgate2 G2 VSS {0.65 - (1 + gain2)*0.5*(1 - exp(-dose/118.9))}
-vgate3 G3 VSS {0.65 - (1 + gain3)*0.5*(1 - exp(-dose/118.9))}
+bgate1 G1 VSS v = 0.65 - (1 + gain1 + (v(TRIM0) > 0.9 ? code7_gain : 0))*{0.5*(1 - exp(-dose/118.9))}
+bgate2 G2 VSS v = 0.65 - (1 + gain2 + (v(TRIM0) > 0.9 ? code7_gain : 0))*{0.5*(1 - exp(-dose/118.9))}
+bgate3 G3 VSS v = 0.65 - (1 + gain3 + (v(TRIM0) > 0.9 ? code7_gain : 0))*{0.5*(1 - exp(-dose/118.9))}
 vgate4 G4 VSS 0.74
 bselect channel VSS v = (v(SEL1) > 0.9 ? 2 : 0) + (v(SEL0) > 0.9 ? 1 : 0)
 bgate gate VSS v = v(channel) < 0.5 ? v(G1) + offset1 : v(channel) < 1.5 ? v(G2) + offset2 :
 + v(channel) < 2.5 ? v(G3) + offset3 : v(G4) + offset4
 btau tau VSS v = v(channel) < 0.5 ? tau1 : v(channel) < 1.5 ? tau2 : v(channel) < 2.5 ? tau3 : tau4
-bvo VO VSS v = time < pd_fall ? 0 : v(gate)*(1 - exp(-(time - pd_fall)/v(tau)))
+bawake awake VSS i = v(PD) < 0.9 ? -1u : 1k*v(awake)
+cawake awake VSS 1u
+bvo VO VSS v = never_off ? v(gate) : v(PD) > 0.9 ? 0 : v(gate)*(1 - exp(-v(awake)/v(tau)))
 rforce ATB_FORCE VSS 1meg
 bsense ATB_SENSE VSS v = 2.4 + (v(channel) < 0.5 ? offset1 : v(channel) < 1.5 ? offset2 : v(channel) < 2.5 ? offset3 : offset4)
 .ends readout
