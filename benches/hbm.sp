@@ -4,94 +4,69 @@
 * A step in series with an uncharged 100 pF stands for the charged 100 pF switched onto
 * the pad at t=0, so the operating point is all zero. Each zap returns to node 0, and the
 * other rail floats behind 1 nF.
+.subckt zap PAD RETURN volts=2000
+vcharge charge RETURN pwl(0 0 0.1n {volts})
+chbm charge body 100p
+rhbm body series 1.5k
+lhbm series PAD 7.5u
+cstray PAD RETURN 1p
+.ends zap
 
 * force pad, pos zap, VSS return
-vzap_force_vss_pos charge_force_vss_pos 0 pwl(0 0 0.1n 2000)
-czap_force_vss_pos charge_force_vss_pos body_force_vss_pos 100p
-rzap_force_vss_pos body_force_vss_pos series_force_vss_pos 1.5k
-lzap_force_vss_pos series_force_vss_pos zap_force_vss_pos 7.5u
-cstray_force_vss_pos zap_force_vss_pos 0 1p
+xzap_force_vss_pos zap_force_vss_pos 0 zap volts=2000
 crail_force_vss_pos rail_force_vss_pos 0 1n
 xdut_force_vss_pos zap_force_vss_pos idle_force_vss_pos int_force_vss_pos idle_int_force_vss_pos rail_force_vss_pos 0 pad_pair
 cload_force_vss_pos int_force_vss_pos 0 0.3p  $ estimated switch junction and wire
-cload_idle_force_vss_pos idle_int_force_vss_pos 0 0.3p  $ estimated switch junction and wire
+cload_idle_force_vss_pos idle_int_force_vss_pos 0 0.3p
 
 * force pad, neg zap, VSS return
-vzap_force_vss_neg charge_force_vss_neg 0 pwl(0 0 0.1n -2000)
-czap_force_vss_neg charge_force_vss_neg body_force_vss_neg 100p
-rzap_force_vss_neg body_force_vss_neg series_force_vss_neg 1.5k
-lzap_force_vss_neg series_force_vss_neg zap_force_vss_neg 7.5u
-cstray_force_vss_neg zap_force_vss_neg 0 1p
+xzap_force_vss_neg zap_force_vss_neg 0 zap volts=-2000
 crail_force_vss_neg rail_force_vss_neg 0 1n
 xdut_force_vss_neg zap_force_vss_neg idle_force_vss_neg int_force_vss_neg idle_int_force_vss_neg rail_force_vss_neg 0 pad_pair
 cload_force_vss_neg int_force_vss_neg 0 0.3p  $ estimated switch junction and wire
-cload_idle_force_vss_neg idle_int_force_vss_neg 0 0.3p  $ estimated switch junction and wire
+cload_idle_force_vss_neg idle_int_force_vss_neg 0 0.3p
 
 * force pad, pos zap, VDD return
-vzap_force_vdd_pos charge_force_vdd_pos 0 pwl(0 0 0.1n 2000)
-czap_force_vdd_pos charge_force_vdd_pos body_force_vdd_pos 100p
-rzap_force_vdd_pos body_force_vdd_pos series_force_vdd_pos 1.5k
-lzap_force_vdd_pos series_force_vdd_pos zap_force_vdd_pos 7.5u
-cstray_force_vdd_pos zap_force_vdd_pos 0 1p
+xzap_force_vdd_pos zap_force_vdd_pos 0 zap volts=2000
 crail_force_vdd_pos rail_force_vdd_pos 0 1n
 xdut_force_vdd_pos zap_force_vdd_pos idle_force_vdd_pos int_force_vdd_pos idle_int_force_vdd_pos 0 rail_force_vdd_pos pad_pair
 cload_force_vdd_pos int_force_vdd_pos rail_force_vdd_pos 0.3p  $ estimated switch junction and wire
-cload_idle_force_vdd_pos idle_int_force_vdd_pos rail_force_vdd_pos 0.3p  $ estimated switch junction and wire
+cload_idle_force_vdd_pos idle_int_force_vdd_pos rail_force_vdd_pos 0.3p
 
 * force pad, neg zap, VDD return
-vzap_force_vdd_neg charge_force_vdd_neg 0 pwl(0 0 0.1n -2000)
-czap_force_vdd_neg charge_force_vdd_neg body_force_vdd_neg 100p
-rzap_force_vdd_neg body_force_vdd_neg series_force_vdd_neg 1.5k
-lzap_force_vdd_neg series_force_vdd_neg zap_force_vdd_neg 7.5u
-cstray_force_vdd_neg zap_force_vdd_neg 0 1p
+xzap_force_vdd_neg zap_force_vdd_neg 0 zap volts=-2000
 crail_force_vdd_neg rail_force_vdd_neg 0 1n
 xdut_force_vdd_neg zap_force_vdd_neg idle_force_vdd_neg int_force_vdd_neg idle_int_force_vdd_neg 0 rail_force_vdd_neg pad_pair
 cload_force_vdd_neg int_force_vdd_neg rail_force_vdd_neg 0.3p  $ estimated switch junction and wire
-cload_idle_force_vdd_neg idle_int_force_vdd_neg rail_force_vdd_neg 0.3p  $ estimated switch junction and wire
+cload_idle_force_vdd_neg idle_int_force_vdd_neg rail_force_vdd_neg 0.3p
 
 * sense pad, pos zap, VSS return
-vzap_sense_vss_pos charge_sense_vss_pos 0 pwl(0 0 0.1n 2000)
-czap_sense_vss_pos charge_sense_vss_pos body_sense_vss_pos 100p
-rzap_sense_vss_pos body_sense_vss_pos series_sense_vss_pos 1.5k
-lzap_sense_vss_pos series_sense_vss_pos zap_sense_vss_pos 7.5u
-cstray_sense_vss_pos zap_sense_vss_pos 0 1p
+xzap_sense_vss_pos zap_sense_vss_pos 0 zap volts=2000
 crail_sense_vss_pos rail_sense_vss_pos 0 1n
 xdut_sense_vss_pos idle_sense_vss_pos zap_sense_vss_pos idle_int_sense_vss_pos int_sense_vss_pos rail_sense_vss_pos 0 pad_pair
 cload_sense_vss_pos int_sense_vss_pos 0 0.3p  $ estimated switch junction and wire
-cload_idle_sense_vss_pos idle_int_sense_vss_pos 0 0.3p  $ estimated switch junction and wire
+cload_idle_sense_vss_pos idle_int_sense_vss_pos 0 0.3p
 
 * sense pad, neg zap, VSS return
-vzap_sense_vss_neg charge_sense_vss_neg 0 pwl(0 0 0.1n -2000)
-czap_sense_vss_neg charge_sense_vss_neg body_sense_vss_neg 100p
-rzap_sense_vss_neg body_sense_vss_neg series_sense_vss_neg 1.5k
-lzap_sense_vss_neg series_sense_vss_neg zap_sense_vss_neg 7.5u
-cstray_sense_vss_neg zap_sense_vss_neg 0 1p
+xzap_sense_vss_neg zap_sense_vss_neg 0 zap volts=-2000
 crail_sense_vss_neg rail_sense_vss_neg 0 1n
 xdut_sense_vss_neg idle_sense_vss_neg zap_sense_vss_neg idle_int_sense_vss_neg int_sense_vss_neg rail_sense_vss_neg 0 pad_pair
 cload_sense_vss_neg int_sense_vss_neg 0 0.3p  $ estimated switch junction and wire
-cload_idle_sense_vss_neg idle_int_sense_vss_neg 0 0.3p  $ estimated switch junction and wire
+cload_idle_sense_vss_neg idle_int_sense_vss_neg 0 0.3p
 
 * sense pad, pos zap, VDD return
-vzap_sense_vdd_pos charge_sense_vdd_pos 0 pwl(0 0 0.1n 2000)
-czap_sense_vdd_pos charge_sense_vdd_pos body_sense_vdd_pos 100p
-rzap_sense_vdd_pos body_sense_vdd_pos series_sense_vdd_pos 1.5k
-lzap_sense_vdd_pos series_sense_vdd_pos zap_sense_vdd_pos 7.5u
-cstray_sense_vdd_pos zap_sense_vdd_pos 0 1p
+xzap_sense_vdd_pos zap_sense_vdd_pos 0 zap volts=2000
 crail_sense_vdd_pos rail_sense_vdd_pos 0 1n
 xdut_sense_vdd_pos idle_sense_vdd_pos zap_sense_vdd_pos idle_int_sense_vdd_pos int_sense_vdd_pos 0 rail_sense_vdd_pos pad_pair
 cload_sense_vdd_pos int_sense_vdd_pos rail_sense_vdd_pos 0.3p  $ estimated switch junction and wire
-cload_idle_sense_vdd_pos idle_int_sense_vdd_pos rail_sense_vdd_pos 0.3p  $ estimated switch junction and wire
+cload_idle_sense_vdd_pos idle_int_sense_vdd_pos rail_sense_vdd_pos 0.3p
 
 * sense pad, neg zap, VDD return
-vzap_sense_vdd_neg charge_sense_vdd_neg 0 pwl(0 0 0.1n -2000)
-czap_sense_vdd_neg charge_sense_vdd_neg body_sense_vdd_neg 100p
-rzap_sense_vdd_neg body_sense_vdd_neg series_sense_vdd_neg 1.5k
-lzap_sense_vdd_neg series_sense_vdd_neg zap_sense_vdd_neg 7.5u
-cstray_sense_vdd_neg zap_sense_vdd_neg 0 1p
+xzap_sense_vdd_neg zap_sense_vdd_neg 0 zap volts=-2000
 crail_sense_vdd_neg rail_sense_vdd_neg 0 1n
 xdut_sense_vdd_neg idle_sense_vdd_neg zap_sense_vdd_neg idle_int_sense_vdd_neg int_sense_vdd_neg 0 rail_sense_vdd_neg pad_pair
 cload_sense_vdd_neg int_sense_vdd_neg rail_sense_vdd_neg 0.3p  $ estimated switch junction and wire
-cload_idle_sense_vdd_neg idle_int_sense_vdd_neg rail_sense_vdd_neg 0.3p  $ estimated switch junction and wire
+cload_idle_sense_vdd_neg idle_int_sense_vdd_neg rail_sense_vdd_neg 0.3p
 
 * powered pad pair at the corner's supply, pads at VSS: the clamp stays off and only leaks
 vsupply_powered rail_powered 0 {vdd}
@@ -105,92 +80,17 @@ tran 0.5n 2u 0 1n
 * A failed meas leaves its vector as it was: preset each to -1 and check.
 let worst = 0
 let failed = 0
-
-let magnitude_force_vss_pos = abs(v(int_force_vss_pos))
-let peak_force_vss_pos = -1
-meas tran peak_force_vss_pos max magnitude_force_vss_pos
-if peak_force_vss_pos le 0
-  let failed = 1
-else
-  if peak_force_vss_pos > worst
-    let worst = peak_force_vss_pos
-  end
-end
-
-let magnitude_force_vss_neg = abs(v(int_force_vss_neg))
-let peak_force_vss_neg = -1
-meas tran peak_force_vss_neg max magnitude_force_vss_neg
-if peak_force_vss_neg le 0
-  let failed = 1
-else
-  if peak_force_vss_neg > worst
-    let worst = peak_force_vss_neg
-  end
-end
-
-let magnitude_force_vdd_pos = abs(v(int_force_vdd_pos))
-let peak_force_vdd_pos = -1
-meas tran peak_force_vdd_pos max magnitude_force_vdd_pos
-if peak_force_vdd_pos le 0
-  let failed = 1
-else
-  if peak_force_vdd_pos > worst
-    let worst = peak_force_vdd_pos
-  end
-end
-
-let magnitude_force_vdd_neg = abs(v(int_force_vdd_neg))
-let peak_force_vdd_neg = -1
-meas tran peak_force_vdd_neg max magnitude_force_vdd_neg
-if peak_force_vdd_neg le 0
-  let failed = 1
-else
-  if peak_force_vdd_neg > worst
-    let worst = peak_force_vdd_neg
-  end
-end
-
-let magnitude_sense_vss_pos = abs(v(int_sense_vss_pos))
-let peak_sense_vss_pos = -1
-meas tran peak_sense_vss_pos max magnitude_sense_vss_pos
-if peak_sense_vss_pos le 0
-  let failed = 1
-else
-  if peak_sense_vss_pos > worst
-    let worst = peak_sense_vss_pos
-  end
-end
-
-let magnitude_sense_vss_neg = abs(v(int_sense_vss_neg))
-let peak_sense_vss_neg = -1
-meas tran peak_sense_vss_neg max magnitude_sense_vss_neg
-if peak_sense_vss_neg le 0
-  let failed = 1
-else
-  if peak_sense_vss_neg > worst
-    let worst = peak_sense_vss_neg
-  end
-end
-
-let magnitude_sense_vdd_pos = abs(v(int_sense_vdd_pos))
-let peak_sense_vdd_pos = -1
-meas tran peak_sense_vdd_pos max magnitude_sense_vdd_pos
-if peak_sense_vdd_pos le 0
-  let failed = 1
-else
-  if peak_sense_vdd_pos > worst
-    let worst = peak_sense_vdd_pos
-  end
-end
-
-let magnitude_sense_vdd_neg = abs(v(int_sense_vdd_neg))
-let peak_sense_vdd_neg = -1
-meas tran peak_sense_vdd_neg max magnitude_sense_vdd_neg
-if peak_sense_vdd_neg le 0
-  let failed = 1
-else
-  if peak_sense_vdd_neg > worst
-    let worst = peak_sense_vdd_neg
+foreach case force_vss_pos force_vss_neg force_vdd_pos force_vdd_neg sense_vss_pos sense_vss_neg sense_vdd_pos sense_vdd_neg
+  let magnitude = abs(v(int_$case))
+  let peak = -1
+  meas tran peak max magnitude
+  if peak le 0
+    let failed = 1
+  else
+    echo "progress: $case peak $&peak V"
+    if peak > worst
+      let worst = peak
+    end
   end
 end
 

@@ -101,3 +101,42 @@ def test_a_missing_macro_fails(tmp_path):
 def test_an_unknown_corner_fails():
     with pytest.raises(SystemExit, match="unknown corner"):
         run(ROOT / "benches" / "readout.sp", "nokit")
+
+
+@pytest.mark.parametrize("active, worst", [((10e-6, 12e-6, 9e-6, 11e-6), 12.0), ((11e-6, 9e-6, 10e-6, 12.5e-6), 12.5)])
+def test_supply_picks_the_worst_channel(tmp_path, active, worst):
+    params = ".param active1={} active2={} active3={} active4={}".format(*active)
+    result = figures(tmp_path, "supply", params)
+    assert result["active_ua"] == pytest.approx(worst, rel=1e-3)
+
+
+@pytest.mark.parametrize("pd_current, absent_current, worst", [(20e-9, 50e-9, 50.0), (50e-9, 20e-9, 50.0)])
+def test_supply_takes_the_worse_power_down_state(tmp_path, pd_current, absent_current, worst):
+    params = f".param pd_current={pd_current} absent_current={absent_current}"
+    result = figures(tmp_path, "supply", params)
+    assert result["pd_na"] == pytest.approx(worst, rel=1e-2)
+
+
+def hbm_figures(tmp_path, params, stand_in=ROOT / "tests" / "cases" / "standin_pad_pair.spice"):
+    deck = (ROOT / "benches" / "hbm.sp").read_text()
+    assert ".include ../cells/pad_pair.spice" in deck
+    deck = deck.replace(".include ../cells/pad_pair.spice", f".include {stand_in}")
+    deck = deck.replace("\n.end\n", f"\n{params}\n.end\n")
+    (tmp_path / "hbm.sp").write_text(deck)
+    return run(tmp_path / "hbm.sp", "tt", folder=tmp_path / "run")
+
+
+@pytest.mark.parametrize("peaks, worst", [((4.1, 3.0, 2.0, 4.9), 4.9), ((4.9, 3.0, 2.0, 4.1), 4.9), ((1.0, 5.2, 2.0, 3.0), 5.2)])
+def test_hbm_takes_the_worst_pad_and_sign(tmp_path, peaks, worst):
+    params = ".param force_pos={} force_neg={} sense_pos={} sense_neg={} leak_na=7".format(*peaks)
+    result = hbm_figures(tmp_path, params)
+    assert result["internal_peak_v"] == pytest.approx(worst, rel=1e-3)
+    assert result["powered_leakage_na"] == pytest.approx(7, rel=1e-2)
+
+
+def test_hbm_without_a_pad_pair_fails(tmp_path):
+    broken = tmp_path / "broken.spice"
+    broken.write_text((ROOT / "tests" / "cases" / "standin_pad_pair.spice").read_text().replace(
+        ".subckt pad_pair ", ".subckt pad_pair_renamed "))
+    with pytest.raises(SystemExit):
+        hbm_figures(tmp_path, "", stand_in=broken)
