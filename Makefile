@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 VDD ?=
 TEMP ?=
-WORKERS ?= 4
+SAMPLES ?= 200
 
 corner_args = --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
 
@@ -16,7 +16,7 @@ corner:
 	$(PYTHON) scripts/run_bench.py benches/readout.sp $(corner_args)
 
 mismatch:
-	$(PYTHON) scripts/mismatch.py $(WORKERS)
+	signoff sim signoff/alamon.toml mismatch --samples $(SAMPLES)
 
 testmode:
 	$(PYTHON) scripts/run_bench.py benches/testmode.sp $(corner_args)
