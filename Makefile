@@ -7,7 +7,7 @@ SAMPLES ?= 200
 
 corner_args = --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
 
-.PHONY: typical corner mismatch testmode sensor test signoff clean
+.PHONY: typical corner mismatch testmode sensor crossings test signoff clean
 
 typical:
 	$(PYTHON) scripts/run_bench.py benches/readout.sp --corner tt
@@ -25,6 +25,9 @@ sensor:
 	$(PYTHON) scripts/sensor_ztc.py
 	$(PYTHON) scripts/run_bench.py char/check_resistor.sp --corner ss --temp 70
 	$(PYTHON) scripts/run_bench.py char/check_resistor.sp --corner ff --temp 0
+
+crossings:
+	$(PYTHON) scripts/crossings.py
 
 test:
 	$(PYTHON) -m pytest -q tests

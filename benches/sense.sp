@@ -1,5 +1,5 @@
 * alamon sense error
-.param vdd=3.3 vccd=1.8 dose=0
+.param vdd=3.3 vccd=1.8 dose=0 trim2=1 trim1=0 trim0=0
 .include macro_bench.spice
 
 * supplies rise in 2 us
@@ -11,33 +11,55 @@ v_pd pd_source 0 pwl(0 0 2u {vccd} 10u {vccd} 10.01u 0)
 v_test test_source 0 0
 v_sel0 sel0_source 0 pwl(0 0 160u 0 160.01u {vccd} 310u {vccd} 310.01u 0)
 v_sel1 sel1_source 0 pwl(0 0 310u 0 310.01u {vccd})
-v_trim2 trim2_source 0 pwl(0 0 2u {vccd})
-v_trim1 trim1_source 0 0
-v_trim0 trim0_source 0 0
+v_trim2 trim2_source 0 pwl(0 0 2u {trim2*vccd})
+v_trim1 trim1_source 0 pwl(0 0 2u {trim1*vccd})
+v_trim0 trim0_source 0 pwl(0 0 2u {trim0*vccd})
 
 .option method=gear
 .save v(vo) v(vref) v(s1) v(g1) v(s2) v(g2) v(s3) v(g3)
 .control
 set num_threads=1
-let errors = vector(9)
+* trim code 4 at three doses, codes 0 and 7 at 0 and 356.7 krad
+let errors = vector(21)
 set run = 0
-foreach krad 0 118.9 356.7
-  alterparam dose = $krad
-  reset
-  tran 0.2u 460u uic
+foreach code 4 0 7
+  if $code = 4
+    alterparam trim2 = 1
+    alterparam trim1 = 0
+    alterparam trim0 = 0
+    set doses = ( 0 118.9 356.7 )
+  end
+  if $code = 0
+    alterparam trim2 = 0
+    alterparam trim1 = 0
+    alterparam trim0 = 0
+    set doses = ( 0 356.7 )
+  end
+  if $code = 7
+    alterparam trim2 = 1
+    alterparam trim1 = 1
+    alterparam trim0 = 1
+    set doses = ( 0 356.7 )
+  end
+  foreach krad $doses
+    alterparam dose = $krad
+    reset
+    tran 0.2u 460u uic
 
-  * VSG is taken at the readout gate, on the far side of the dose source
-  let error = v(vref) - v(vo) - (v(s1) - v(g1))
-  meas tran error_ch1 avg error from=150u to=159u
-  let error = v(vref) - v(vo) - (v(s2) - v(g2))
-  meas tran error_ch2 avg error from=300u to=309u
-  let error = v(vref) - v(vo) - (v(s3) - v(g3))
-  meas tran error_ch3 avg error from=450u to=459u
-  let const.errors[3*$run] = error_ch1
-  let const.errors[3*$run+1] = error_ch2
-  let const.errors[3*$run+2] = error_ch3
-  let next = $run + 1
-  set run = "$&next"
+    * VSG is taken at the readout gate, on the far side of the dose source
+    let error = v(vref) - v(vo) - (v(s1) - v(g1))
+    meas tran error_ch1 avg error from=150u to=159u
+    let error = v(vref) - v(vo) - (v(s2) - v(g2))
+    meas tran error_ch2 avg error from=300u to=309u
+    let error = v(vref) - v(vo) - (v(s3) - v(g3))
+    meas tran error_ch3 avg error from=450u to=459u
+    echo "progress: code $code, $krad krad, errors of sensors 1 to 3: $&error_ch1 $&error_ch2 $&error_ch3 V"
+    let const.errors[3*$run] = error_ch1
+    let const.errors[3*$run+1] = error_ch2
+    let const.errors[3*$run+2] = error_ch3
+    let next = $run + 1
+    set run = "$&next"
+  end
 end
 
 setplot const
