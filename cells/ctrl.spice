@@ -110,7 +110,7 @@ xgate_park_drive gate_park_b ZG VDD VSS ctrl_park_driver
 
 .subckt ctrl VDD VCCD VSS SEL1 SEL0 PD TEST TRIM2 TRIM1 TRIM0 EN ENB CHK CHKB TT TTB
 + FS1 FSB1 G1 GB1 ZG1 ZS1 FS2 FSB2 G2 GB2 ZG2 ZS2 FS3 FSB3 G3 GB3 ZG3 ZS3 FS4 FSB4 G4 GB4 ZG4 ZS4
-+ T2 T2B T1 T1B T0 T0B FON FONB PRE PREB BIAS
++ T2 T2B T1 T1B T0 T0B FON FONB PRE PREB BIAS PARK
 
 * VCCD presence
 * The flag is set (VCCD missing) when the read-mode pull-up from the buffer bias line (0.25 uA)
@@ -173,6 +173,20 @@ xtest_delay test_active test_delayed flag_b VDD VSS ctrl_delay_stage
 xtest_on test_active test_delayed test_on_b VDD VSS ctrl_nand2
 xtest_drive test_on_b TT VDD VSS ctrl_slow_driver
 xtest_drive_b TT TTB VDD VSS ctrl_slow_driver
+
+* sensor clamp, closed out of read and test mode
+* It opens with EN and closes four steps after power-down, once the weak source parks have let
+* the sources down. Its MIM makes PARK follow VDD from the start of a supply ramp, so the clamps
+* hold the sources before the logic works.
+xactive_delay1 active active1 flag_b VDD VSS ctrl_delay_stage
+xactive_delay2 active1 active2 flag_b VDD VSS ctrl_delay_stage
+xactive_delay3 active2 active3 flag_b VDD VSS ctrl_delay_stage
+xactive_delay4 active3 active4 flag_b VDD VSS ctrl_delay_stage
+xclamp active active4 clamp VDD VSS ctrl_nor2
+xclamp_invert clamp clamp_b VDD VSS ctrl_inverter
+xclamp_drive_p PARK clamp_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ closes over about 1 us
+xclamp_drive_n PARK clamp_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3  $ opens against the MIM within 20 ns
+xclamp_hold PARK VDD sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ five times the other load on PARK
 
 * force on, while a force switch is closed in read mode
 xforce12 force1_on_b force2_on_b force12 VDD VSS ctrl_nand2
@@ -248,4 +262,5 @@ c_wire_fon FON VSS 20f
 c_wire_fonb FONB VSS 20f
 c_wire_pre PRE VSS 20f
 c_wire_preb PREB VSS 20f
+c_wire_park PARK VSS 20f
 .ends ctrl
