@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was sized, by working concrete cases through it at the
-worst corner. The table keeps each fault that held, how the design answers it, and the bench or
+The macro's architecture was reviewed before any circuit was sized, by working concrete cases
+through it at the worst corner, and again after the first macro was built and after each change to
+its architecture. The table keeps each fault that held, how the design answers it, and the bench or
 run that shows the answer. Severity is blocker (the macro cannot meet its function), major (a row
 of the specification is missed) or minor (a margin or a figure of the model is at risk).
 
@@ -20,7 +21,7 @@ of the specification is missed) or minor (a margin or a figure of the model is a
        ss 0 C, so the OTA saturates and the dose swing reads about 0.41 V instead of 0.475 V.
      - blocker
      - The sensor is eight narrow, long instances (W 0.5 um, L 16 um), chosen by a sweep so that
-       VSG_ZTC at ss is 1.85 V or less. The OTA keeps its gain down to a 0.05 V output.
+       VSG_ZTC at ss is 1.85 V or less. The OTA must drive its output down to 0.05 V.
      - ``make sensor`` (sweep at tt, ss and ff, 0, 27 and 70 C); ``readout`` and ``sense`` at the
        slow corner.
    * - 2
@@ -92,7 +93,8 @@ of the specification is missed) or minor (a margin or a figure of the model is a
      - ``model`` (not built yet).
    * - 11
      - The sequencer had no stated clock rate, dwell or sampling point. Counted for a 1 MHz
-       clock and fed 10 MHz, each channel would get 12.8 us, far short of the 75 us wake-up,
+       clock and fed 10 MHz, each channel would get 12.8 us, far short of the wake-up (92 us at the slow
+       corner in the first macro),
        yet ``done`` would rise and the logic bench would pass.
      - major
      - The sequencer's description states the clock range, a dwell of at least 100 us at the

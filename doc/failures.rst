@@ -54,7 +54,7 @@ transmission gate has little overdrive and the 4 um nMOS carried almost nothing,
 the nMOS is nearly off from body effect. Widening the nMOS to 16 um still left 0.72 mV at the slow
 corner in the first sign-off run. An operating point of one gate at ss, 0 C and 1.67 V gave
 804 ohm with a 24 um pMOS and 519 ohm with 48 um, so R(S) + R(TS) was 1.6 kohm against 1.5 kohm in
-the plan. Both pMOS are now 48 um wide.
+the sense-path budget. Both pMOS are now 48 um wide.
 
 Test-mode reading taken before the node settled
 -----------------------------------------------
@@ -69,7 +69,7 @@ Open: VCCD fail-safe trips late when VCCD falls slowly
 ------------------------------------------------------
 
 With VDD up and VCCD falling slowly, the VCCD-presence detector in ``ctrl`` forces power-down only
-when VCCD reaches 0.43 V at ss and 0.84 V at tt (1.03 V at ff), against about 1 V in the plan. The
+when VCCD reaches 0.43 V at ss and 0.84 V at tt (1.03 V at ff), against about 1 V as required. The
 detector has no static current, so its pull-up is a few pA at the slow corner. The settled states
 with VCCD at 0 are correct at every corner. A detector that trips at 1 V at both ends needs a bias
 current or a reference, and is still to be designed.
