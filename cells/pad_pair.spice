@@ -66,8 +66,5 @@ xclamp15 VDD gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=500 l=2 ad=250 as=250 p
 xclamp16 VDD gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=500 l=2 ad=250 as=250 pd=1001 ps=1001
 
 * wiring
-c_wire_force FORCE_INT VSS 30f  $ estimated wire load
-c_wire_sense SENSE_INT VSS 30f  $ estimated wire load
-c_wire_gate gate VSS 100f  $ estimated wire load along the clamp
 
 .ends pad_pair

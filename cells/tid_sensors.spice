@@ -11,8 +11,6 @@ xp1_5 VSS G1 S1 S1 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=16 ad=0.25 as=0.25 pd=2 
 xp1_6 VSS G1 S1 S1 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=16 ad=0.25 as=0.25 pd=2 ps=2
 xp1_7 VSS G1 S1 S1 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=16 ad=0.25 as=0.25 pd=2 ps=2
 xp1_8 VSS G1 S1 S1 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=16 ad=0.25 as=0.25 pd=2 ps=2
-c_wire_s1 S1 VSS 20f  $ estimated wire load
-c_wire_g1 G1 VSS 20f  $ estimated wire load
 
 * sensor 2
 xp2_1 VSS G2 S2 S2 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=16 ad=0.25 as=0.25 pd=2 ps=2
@@ -23,8 +21,6 @@ xp2_5 VSS G2 S2 S2 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=16 ad=0.25 as=0.25 pd=2 
 xp2_6 VSS G2 S2 S2 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=16 ad=0.25 as=0.25 pd=2 ps=2
 xp2_7 VSS G2 S2 S2 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=16 ad=0.25 as=0.25 pd=2 ps=2
 xp2_8 VSS G2 S2 S2 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=16 ad=0.25 as=0.25 pd=2 ps=2
-c_wire_s2 S2 VSS 20f  $ estimated wire load
-c_wire_g2 G2 VSS 20f  $ estimated wire load
 
 * sensor 3
 xp3_1 VSS G3 S3 S3 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=16 ad=0.25 as=0.25 pd=2 ps=2
@@ -35,8 +31,6 @@ xp3_5 VSS G3 S3 S3 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=16 ad=0.25 as=0.25 pd=2 
 xp3_6 VSS G3 S3 S3 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=16 ad=0.25 as=0.25 pd=2 ps=2
 xp3_7 VSS G3 S3 S3 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=16 ad=0.25 as=0.25 pd=2 ps=2
 xp3_8 VSS G3 S3 S3 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=16 ad=0.25 as=0.25 pd=2 ps=2
-c_wire_s3 S3 VSS 20f  $ estimated wire load
-c_wire_g3 G3 VSS 20f  $ estimated wire load
 
 * check resistor
 * 6 x 110 um keeps R4 x I_F under 2.25 V at trim 7, high corner, 70 C, and the low end under 1.3 V at trim 0, low corner.
@@ -46,6 +40,4 @@ xr4_3 r4_2 r4_3 VSS sky130_fd_pr__res_high_po w=0.35 l=110
 xr4_4 r4_3 r4_4 VSS sky130_fd_pr__res_high_po w=0.35 l=110
 xr4_5 r4_4 r4_5 VSS sky130_fd_pr__res_high_po w=0.35 l=110
 xr4_6 r4_5 G4 VSS sky130_fd_pr__res_high_po w=0.35 l=110
-c_wire_s4 S4 VSS 20f  $ estimated wire load
-c_wire_g4 G4 VSS 20f  $ estimated wire load
 .ends tid_sensors
