@@ -46,9 +46,4 @@ xtf_p FORCE TTB FORCE_INT VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 p
 xtf_n FORCE TT FORCE_INT VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 xts_p SENSE TTB SENSE_INT VDD sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 ad=24 as=24 pd=97 ps=97  $ in series with S for the ATB_SENSE drop
 xts_n SENSE TT SENSE_INT VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=8 as=8 pd=33 ps=33
-
-* bus wiring
-c_wire_force FORCE VSS 100f  $ estimated wire load
-c_wire_sense SENSE VSS 100f  $ estimated wire load
-c_wire_gate GATE VSS 100f  $ estimated wire load
 .ends kelvin_mux

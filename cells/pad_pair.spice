@@ -64,7 +64,4 @@ xclamp13 VDD gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=500 l=2 ad=250 as=250 p
 xclamp14 VDD gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=500 l=2 ad=250 as=250 pd=1001 ps=1001
 xclamp15 VDD gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=500 l=2 ad=250 as=250 pd=1001 ps=1001
 xclamp16 VDD gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=500 l=2 ad=250 as=250 pd=1001 ps=1001
-
-* wiring
-
 .ends pad_pair

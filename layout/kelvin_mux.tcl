@@ -1,0 +1,280 @@
+# kelvin_mux layout
+
+# Device sizes
+# row  type  total w  l  fingers, per channel column and for the tester column; a row runs
+# across the block, so every column of one row shares its height.
+set rows {
+    sense_p     pfet 48 0.5 6
+    force_p     pfet 8  0.5 2
+    gate_p      pfet 4  0.5 2
+    gate_n      nfet 4  0.5 2
+    force_n     nfet 2  0.5 2
+    sense_n     nfet 16 0.5 2
+    park_gate   nfet 1  0.5 2
+    park_source nfet 1  0.5 2
+}
+set channel4 {
+    gate_p      pfet 24 0.5 4
+    gate_n      nfet 48 0.5 6
+}
+set tester {
+    sense_p     pfet 48 0.5 6
+    force_p     pfet 8  0.5 2
+    force_n     nfet 2  0.5 2
+    sense_n     nfet 16 0.5 2
+}
+
+set top kelvin_mux
+file mkdir build/layout
+file delete -force build/layout/$top.mag build/layout/$top.gds
+load $top
+cellname delete (UNNAMED)
+snap internal
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Keep vias to the end: metal painted later over a via erases its cut.
+set vias {}
+proc via {cut below above x y} {
+    lappend ::vias $cut $below $above [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}] 0.13
+}
+
+proc via_bar {cut below above x1 y1 x2 y2} {
+    lappend ::vias $cut $below $above $x1 $y1 $x2 $y2 0.06
+}
+
+proc paint_vias {} {
+    foreach {cut below above x1 y1 x2 y2 margin} $::vias {
+        foreach layer [list $below $above] {
+            rect $layer [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]
+        }
+        rect $cut $x1 $y1 $x2 $y2
+    }
+}
+
+proc place {cell x y} {
+    load $::top
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent ${x}um ${y}um
+}
+
+# Place a g5v0d10v5 switch. Even columns rise in metal2 to a comb above the row (top), odd
+# columns fall to a comb below it (bottom); the gates are joined on both gate rows and
+# the ring is tied from its right bar to the column's supply line.
+proc place_switch {type w l nf cx cy row_half} {
+    set finger [expr {double($w) / $nf}]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__${type}_g5v0d10v5 w $finger l $l nf $nf]
+    place $cell $cx $cy
+    set pitch [expr {$l + 0.29}]
+    set half [expr {$finger / 2.0}]
+    set gate_gap [expr {$type eq "nfet" ? 0.16 : 0.205}]
+    set x0 [expr {$cx - $nf / 2.0 * $pitch}]
+    set x1 [expr {$cx + $nf / 2.0 * $pitch}]
+
+    # join gates
+    rect metal1 $x0 [expr {$cy + $half + $gate_gap}] $x1 [expr {$cy + $half + $gate_gap + 0.23}]
+    rect metal1 $x0 [expr {$cy - $half - $gate_gap - 0.23}] $x1 [expr {$cy - $half - $gate_gap}]
+
+    # columns to the combs
+    set reach [expr {$half > 0.4 ? $half - 0.2 : 0.13}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$x0 + $k * $pitch}]
+        via_bar via1 metal1 metal2 [expr {$x - 0.13}] [expr {$cy - $reach}] [expr {$x + 0.13}] [expr {$cy + $reach}]
+        if {$k % 2 == 0} {
+            rect metal2 [expr {$x - 0.19}] $cy [expr {$x + 0.19}] [expr {$cy + $row_half + 2.2}]
+        } else {
+            rect metal2 [expr {$x - 0.19}] [expr {$cy - $row_half - 2.2}] [expr {$x + 0.19}] $cy
+        }
+    }
+    rect metal2 [expr {$cx - 3.4}] [expr {$cy + $row_half + 1.5}] [expr {$cx + 3.4}] [expr {$cy + $row_half + 2.2}]
+    rect metal2 [expr {$cx - 3.4}] [expr {$cy - $row_half - 2.2}] [expr {$cx + 3.4}] [expr {$cy - $row_half - 1.5}]
+
+    # tie ring to the supply line
+    set bar [expr {$x1 + 0.67}]
+    rect viali [expr {$bar - 0.085}] [expr {$cy - $reach}] [expr {$bar + 0.085}] [expr {$cy + $reach}]
+    rect metal1 [expr {$bar - 0.15}] [expr {$cy - $reach - 0.06}] [expr {$bar + 0.15}] [expr {$cy + $reach + 0.06}]
+    rect metal1 [expr {$bar - 0.15}] [expr {$cy - 0.2}] [expr {$cx + 4.9}] [expr {$cy + 0.2}]
+}
+
+# Column tables
+set tables {}
+for {set k 1} {$k <= 5} {incr k} {
+    if {$k == 5} {
+        lappend tables $tester
+        continue
+    }
+    set table {}
+    foreach {name type w l nf} $rows {
+        set size [list $type $w $l $nf]
+        if {$k == 4} {
+            foreach {other otype ow ol onf} $channel4 {
+                if {$other eq $name} {set size [list $otype $ow $ol $onf]}
+            }
+        }
+        lappend table $name {*}$size
+    }
+    lappend tables $table
+}
+
+# Row heights
+set half {}
+set finger_half {}
+foreach {name type w l nf} $rows {
+    set size 0.0
+    set column_halves {}
+    foreach table $tables {
+        set own 0.0
+        foreach {other otype ow ol onf} $table {
+            if {$other eq $name} {set own [expr {double($ow) / $onf / 2.0}]}
+        }
+        lappend column_halves $own
+        set size [expr {max($size, $own)}]
+    }
+    dict set half $name $size
+    dict set finger_half $name $column_halves
+}
+set y 0.0
+set previous ""
+set row_y {}
+foreach {name type w l nf} $rows {
+    if {$previous ne ""} {
+        set y [expr {$y - [dict get $half $previous] - [dict get $half $name] - 5.4}]
+    }
+    dict set row_y $name $y
+    set previous $name
+}
+proc top_comb {name} {
+    return [expr {[dict get $::row_y $name] + [dict get $::half $name] + 1.85}]
+}
+proc bottom_comb {name} {
+    return [expr {[dict get $::row_y $name] - [dict get $::half $name] - 1.85}]
+}
+set y_top [expr {[top_comb sense_p] + 2.0}]
+set y_bottom [expr {[bottom_comb park_source] - 2.0}]
+
+# Channel columns
+# Each channel's F, K and G leave on their own metal4 lines at -2.5, 0 and +2.5 um from the
+# column's centre; the buses run in metal3 along each row's top comb.
+set pitch_x 12.0
+set labels {}
+for {set k 1} {$k <= 5} {incr k} {
+    set cx [expr {10.0 + $pitch_x * ($k - 1)}]
+    set table [lindex $tables [expr {$k - 1}]]
+    foreach {name type w l nf} $table {
+        place_switch $type $w $l $nf $cx [dict get $row_y $name] [dict get $half $name]
+    }
+
+    # supply lines
+    set vdd_end [dict get $row_y gate_p]
+    set vss_end [dict get $row_y gate_n]
+    rect metal1 [expr {$cx + 4.3}] [expr {$vdd_end - 0.2}] [expr {$cx + 4.9}] [expr {$y_top + 1.0}]
+    rect metal1 [expr {$cx + 4.3}] [expr {$y_bottom - 1.0}] [expr {$cx + 4.9}] [expr {$vss_end + 0.2}]
+    if {$k == 5} {
+        rect metal1 [expr {$cx + 4.3}] [expr {$y_bottom - 1.0}] [expr {$cx + 4.9}] [expr {[dict get $row_y force_n] + 0.2}]
+    }
+
+    # control straps between paired rows
+    set gate_of {}
+    foreach {upper lower} {sense_p force_p force_n sense_n} {
+        set y1 [expr {[dict get $row_y $lower] + [lindex [dict get $finger_half $lower] [expr {$k - 1}]] + 0.16}]
+        set y2 [expr {[dict get $row_y $upper] - [lindex [dict get $finger_half $upper] [expr {$k - 1}]] - 0.16}]
+        rect metal1 [expr {$cx - 0.7}] $y1 [expr {$cx - 0.2}] $y2
+    }
+    set suffix [expr {$k == 5 ? "" : $k}]
+    if {$k == 5} {
+        set controls {TTB sense_p TT force_n}
+        set lines {SENSE_INT -2.5 sense_p sense_n FORCE_INT 0.0 force_p force_n}
+    } else {
+        set controls [list FSB$k sense_p FS$k force_n G${k}ONB gate_p G${k}ON gate_n ZG$k park_gate ZS$k park_source]
+        set lines [list K$k -2.5 sense_p sense_n F$k 0.0 force_p park_source G$k 2.5 gate_p park_gate]
+    }
+    foreach {port name} $controls {
+        set y [expr {[dict get $row_y $name] + [lindex [dict get $finger_half $name] [expr {$k - 1}]] + 0.25}]
+        dict set labels $port [list metal1 [expr {$cx - 0.6}] $y [expr {$cx - 0.3}] [expr {$y + 0.1}]]
+    }
+
+    # channel lines in metal4
+    foreach {port offset first last} $lines {
+        set x [expr {$cx + $offset}]
+        rect metal4 [expr {$x - 0.3}] [expr {[bottom_comb $last] - 0.3}] [expr {$x + 0.3}] [expr {[bottom_comb $first] + 0.3}]
+        dict set labels $port [list metal4 [expr {$x - 0.2}] [expr {[bottom_comb $last] + 1.0}] [expr {$x + 0.2}] [expr {[bottom_comb $last] + 1.5}]]
+    }
+    foreach {port offset first last} $lines {
+        set x [expr {$cx + $offset}]
+        foreach name [dict keys $row_y] {
+            set y [bottom_comb $name]
+            if {$y <= [bottom_comb $first] && $y >= [bottom_comb $last] && [lsearch $table $name] >= 0} {
+                if {$k < 5 && $offset != 0.0 && $name in {force_p force_n park_source}} continue
+                if {$k < 5 && $offset != -2.5 && $name in {sense_p sense_n}} continue
+                if {$k < 5 && $offset != 2.5 && $name in {gate_p gate_n park_gate}} continue
+                if {$k == 5 && $offset != 0.0 && $name in {force_p force_n}} continue
+                if {$k == 5 && $offset != -2.5 && $name in {sense_p sense_n}} continue
+                via via2 metal2 metal3 $x $y
+                via via3 metal3 metal4 $x $y
+            }
+        }
+    }
+
+    # parks' sources to VSS
+    if {$k < 5} {
+        foreach name {park_gate park_source} {
+            set y [top_comb $name]
+            rect metal2 [expr {$cx + 3.4}] [expr {$y - 0.35}] [expr {$cx + 4.9}] [expr {$y + 0.35}]
+            via via1 metal1 metal2 [expr {$cx + 4.6}] $y
+        }
+    }
+}
+set x_right [expr {10.0 + $pitch_x * 4 + 5.0}]
+
+# Buses
+# Each bus's two rows meet on a metal4 line at the left edge, nested so that none crosses.
+set x_left 5.0
+foreach {bus upper lower reach} {GATE gate_p gate_n 1.0 FORCE force_p force_n 3.0 SENSE sense_p sense_n 5.0} {
+    set x [expr {$x_left - $reach}]
+    foreach name [list $upper $lower] {
+        set y [top_comb $name]
+        set end [expr {$bus eq "GATE" ? $x_right - $pitch_x : $x_right}]
+        rect metal3 [expr {$x - 0.3}] [expr {$y - 0.35}] $end [expr {$y + 0.35}]
+        for {set k 1} {$k <= 5} {incr k} {
+            if {$k == 5 && $bus eq "GATE"} continue
+            via via2 metal2 metal3 [expr {10.0 + $pitch_x * ($k - 1)}] $y
+        }
+        via via3 metal3 metal4 $x $y
+    }
+    rect metal4 [expr {$x - 0.3}] [expr {[top_comb $lower] - 0.3}] [expr {$x + 0.3}] [expr {[top_comb $upper] + 0.3}]
+    dict set labels $bus [list metal4 [expr {$x - 0.2}] [expr {[top_comb $lower] + 1.0}] [expr {$x + 0.2}] [expr {[top_comb $lower] + 1.5}]]
+}
+
+# Rails
+rect metal1 [expr {$x_left - 6.0}] [expr {$y_top + 0.2}] $x_right [expr {$y_top + 1.0}]
+rect metal1 [expr {$x_left - 6.0}] [expr {$y_bottom - 1.0}] $x_right [expr {$y_bottom - 0.2}]
+dict set labels VDD [list metal1 [expr {$x_left - 5.8}] [expr {$y_top + 0.4}] [expr {$x_left - 5.2}] [expr {$y_top + 0.8}]]
+dict set labels VSS [list metal1 [expr {$x_left - 5.8}] [expr {$y_bottom - 0.8}] [expr {$x_left - 5.2}] [expr {$y_bottom - 0.4}]]
+
+paint_vias
+
+# Ports in the schematic's order
+set netlist [open cells/kelvin_mux.spice]
+set text [string map {"\n+" " "} [read $netlist]]
+close $netlist
+regexp -line {^\.subckt\s+kelvin_mux\s+(.*)$} $text -> ports
+set index 1
+foreach port $ports {
+    if {![dict exists $labels $port]} {
+        error "kelvin_mux: port $port of the schematic is not drawn"
+    }
+    lassign [dict get $labels $port] layer x1 y1 x2 y2
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $port c $layer
+    port make $index
+    incr index
+}
+
+# Write GDS
+select top cell
+puts "kelvin_mux: [box values]"
+gds write build/layout/$top.gds
+quit -noprompt
