@@ -7,7 +7,7 @@ WORKERS ?= 4
 
 corner_args = --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
 
-.PHONY: typical corner mismatch testmode sensor test signoff clean
+.PHONY: typical corner mismatch testmode sensor test signoff layout extract plot clean
 
 typical:
 	$(PYTHON) scripts/run_bench.py benches/readout.sp --corner tt
@@ -31,6 +31,30 @@ test:
 
 signoff:
 	signoff run signoff/alamon.toml
+
+# draw the core
+# Magic waits for a prompt after a failed script, so its input is /dev/null. The pad pair is
+# simulated from its own extraction with rs_int=0 on every diode, as in its schematic: the
+# kit's sub-nanohm diode resistance made the 2 us HBM transient of the extracted pair take
+# 6 min instead of 6 s.
+layout:
+	mkdir -p build/layout
+	for cell in tid_sensors pad_pair kelvin_mux; do \
+	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$$cell.tcl \
+	    < /dev/null > build/layout/$$cell.log 2>&1 || { tail -20 build/layout/$$cell.log; exit 1; }; \
+	  test -s build/layout/$$cell.gds || { echo "layout: $$cell.gds was not written"; tail -20 build/layout/$$cell.log; exit 1; }; \
+	  echo "layout: build/layout/$$cell.gds"; \
+	done
+	signoff extract signoff/alamon_core.toml pad_pair -D pad_extraction= --out build/layout/extract --to build/layout/extract
+	sed -E '/sky130_fd_pr__diode_/s/$$/ rs_int=0/' build/layout/extract/pad_pair.spice > build/layout/pad_pair.spice
+	echo "layout: build/layout/pad_pair.spice"
+
+extract: layout
+	signoff run signoff/alamon_core.toml
+	signoff run signoff/alamon.toml
+
+plot: layout
+	klayout -zz -r layout/plot.py
 
 clean:
 	rm -rf build

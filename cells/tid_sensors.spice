@@ -1,6 +1,9 @@
 * alamon dose sensors
 .subckt tid_sensors S1 G1 S2 G2 S3 G3 S4 G4 VSS
 
+* The layout's dummies are not listed: each island's end pFETs have every terminal on the
+* island's source, and R4's outer strips have both heads on VSS, so LVS drops them as shorted.
+
 * sensor 1
 * Eight narrow, long instances: W=0.5 keeps VSG_ZTC at 1.77 V at ss, and 8 x 8 um2 = 64 um2 sets the spread.
 xp1_1 VSS G1 S1 S1 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=16 ad=0.25 as=0.25 pd=2 ps=2

@@ -76,7 +76,6 @@ for {set island 0} {$island < 6} {incr island} {
     }
 
     # source rail, up to its bus
-    set top_y [expr {1.735 + 5 * $pitch}]
     rect metal1 [expr {$cx - 9.25}] 1.485 [expr {$cx - 8.65}] 17.9
     via via1 metal1 metal2 [expr {$cx - 8.95}] 17.6
     rect metal2 [expr {$cx - 9.2}] 17.4 [expr {$cx - 8.7}] [expr {$source_y + 0.4}]

@@ -60,7 +60,7 @@ make typical
 
 The first command installs the pinned Python packages (numpy, scipy, pytest, matplotlib). The second
 wakes the macro at tt, 3.3 V and 27 C, steps all four channels at 0, 118.9 and 356.7 krad and prints
-VO of each. ngspice 45 and the SKY130 kit under `$PDK_ROOT` must be installed.
+VO of each. ngspice 45 and the SKY130 kit under `$PDK_ROOT` must be installed, and Magic and KLayout for the layout of the core.
 
 ## Commands
 
@@ -73,6 +73,9 @@ VO of each. ngspice 45 and the SKY130 kit under `$PDK_ROOT` must be installed.
 | `make sensor` | the sensor characterisation sweep and the check-resistor crossings |
 | `make test` | the project's tests (`pytest`) |
 | `make signoff` | `signoff run signoff/alamon.toml` |
+| `make layout` | draws `tid_sensors`, `pad_pair` and `kelvin_mux` into `build/layout/` from the Magic scripts in `layout/` |
+| `make extract` | `make layout`, then `signoff run` on `signoff/alamon_core.toml` (DRC, LVS, core rows) and on `signoff/alamon.toml` with the extracted core |
+| `make plot` | `make layout`, then the block plots in `doc/img/` |
 
 Runs land in `build/run/`, one folder for each bench, corner and seed.
 
