@@ -2,7 +2,8 @@
 
 # Device sizes
 # row  type  total w  l  fingers, per channel column and for the tester column; a row runs
-# across the block, so every column of one row shares its height.
+# across the block, so every column of one row shares its height. The chain rows are the
+# source park's four series L=20 devices (gates at VDD), park_source its switch.
 set rows {
     sense_p     pfet 48 0.5 6
     force_p     pfet 8  0.5 2
@@ -11,7 +12,11 @@ set rows {
     force_n     nfet 2  0.5 2
     sense_n     nfet 16 0.5 2
     park_gate   nfet 1  0.5 2
-    park_source nfet 1  0.5 2
+    chain_a     nfet 0.42 20 1
+    chain_b     nfet 0.42 20 1
+    chain_c     nfet 0.42 20 1
+    chain_d     nfet 0.42 20 1
+    park_source nfet 0.42 1 1
 }
 set channel4 {
     gate_p      pfet 24 0.5 4
@@ -89,14 +94,17 @@ proc place_switch {type w l nf cx cy row_half} {
             rect metal2 [expr {$x - 0.19}] [expr {$cy - $row_half - 2.2}] [expr {$x + 0.19}] $cy
         }
     }
-    rect metal2 [expr {$cx - 3.4}] [expr {$cy + $row_half + 1.5}] [expr {$cx + 3.4}] [expr {$cy + $row_half + 2.2}]
-    rect metal2 [expr {$cx - 3.4}] [expr {$cy - $row_half - 2.2}] [expr {$cx + 3.4}] [expr {$cy - $row_half - 1.5}]
+    set left [expr {min($cx - 3.4, $x0 - 0.2)}]
+    set right [expr {max($cx + 3.4, $x1 + 0.2)}]
+    rect metal2 $left [expr {$cy + $row_half + 1.5}] $right [expr {$cy + $row_half + 2.2}]
+    rect metal2 $left [expr {$cy - $row_half - 2.2}] $right [expr {$cy - $row_half - 1.5}]
 
     # tie ring to the supply line
     set bar [expr {$x1 + 0.67}]
     rect viali [expr {$bar - 0.085}] [expr {$cy - $reach}] [expr {$bar + 0.085}] [expr {$cy + $reach}]
     rect metal1 [expr {$bar - 0.15}] [expr {$cy - $reach - 0.06}] [expr {$bar + 0.15}] [expr {$cy + $reach + 0.06}]
-    rect metal1 [expr {$bar - 0.15}] [expr {$cy - 0.2}] [expr {$cx + 4.9}] [expr {$cy + 0.2}]
+    rect metal1 [expr {$bar - 0.15}] [expr {$cy - 0.2}] [expr {$cx + $::supply_x + 0.3}] [expr {$cy + 0.2}]
+    return [list $x0 [expr {$cy + $half + $gate_gap}] [expr {$cy - $half - $gate_gap - 0.23}]]
 }
 
 # Column tables
@@ -157,39 +165,55 @@ set y_bottom [expr {[bottom_comb park_source] - 2.0}]
 
 # Channel columns
 # Each channel's F, K and G leave on their own metal4 lines at -2.5, 0 and +2.5 um from the
-# column's centre; the buses run in metal3 along each row's top comb.
-set pitch_x 12.0
+# column's centre; the buses run in metal3 along each row's top comb. The supply line for the
+# rings runs right of the column, and VDD for the chain's gates on its left.
+set pitch_x 25.0
+set supply_x 11.8
+set chain_vdd_x -11.6
+set first_x 20.0
+set channel_lines {
+    K -2.5 {sense_p bottom sense_n bottom}
+    F 0.0  {force_p bottom force_n bottom chain_a top}
+    G 2.5  {gate_p bottom gate_n bottom park_gate bottom}
+}
+set tester_lines {
+    SENSE_INT -2.5 {sense_p bottom sense_n bottom}
+    FORCE_INT 0.0  {force_p bottom force_n bottom}
+}
+proc comb {name side} {
+    return [expr {$side eq "top" ? [top_comb $name] : [bottom_comb $name]}]
+}
+
 set labels {}
 for {set k 1} {$k <= 5} {incr k} {
-    set cx [expr {10.0 + $pitch_x * ($k - 1)}]
+    set cx [expr {$first_x + $pitch_x * ($k - 1)}]
     set table [lindex $tables [expr {$k - 1}]]
+    set gate_rows {}
     foreach {name type w l nf} $table {
-        place_switch $type $w $l $nf $cx [dict get $row_y $name] [dict get $half $name]
+        dict set gate_rows $name [place_switch $type $w $l $nf $cx [dict get $row_y $name] [dict get $half $name]]
     }
 
     # supply lines
-    set vdd_end [dict get $row_y gate_p]
-    set vss_end [dict get $row_y gate_n]
-    rect metal1 [expr {$cx + 4.3}] [expr {$vdd_end - 0.2}] [expr {$cx + 4.9}] [expr {$y_top + 1.0}]
-    rect metal1 [expr {$cx + 4.3}] [expr {$y_bottom - 1.0}] [expr {$cx + 4.9}] [expr {$vss_end + 0.2}]
+    set x1 [expr {$cx + $supply_x - 0.3}]
+    set x2 [expr {$cx + $supply_x + 0.3}]
+    rect metal1 $x1 [expr {[dict get $row_y gate_p] - 0.2}] $x2 [expr {$y_top + 1.0}]
+    rect metal1 $x1 [expr {$y_bottom - 1.0}] $x2 [expr {[dict get $row_y gate_n] + 0.2}]
     if {$k == 5} {
-        rect metal1 [expr {$cx + 4.3}] [expr {$y_bottom - 1.0}] [expr {$cx + 4.9}] [expr {[dict get $row_y force_n] + 0.2}]
+        rect metal1 $x1 [expr {$y_bottom - 1.0}] $x2 [expr {[dict get $row_y force_n] + 0.2}]
     }
 
     # control straps between paired rows
-    set gate_of {}
     foreach {upper lower} {sense_p force_p force_n sense_n} {
         set y1 [expr {[dict get $row_y $lower] + [lindex [dict get $finger_half $lower] [expr {$k - 1}]] + 0.16}]
         set y2 [expr {[dict get $row_y $upper] - [lindex [dict get $finger_half $upper] [expr {$k - 1}]] - 0.16}]
         rect metal1 [expr {$cx - 0.7}] $y1 [expr {$cx - 0.2}] $y2
     }
-    set suffix [expr {$k == 5 ? "" : $k}]
     if {$k == 5} {
         set controls {TTB sense_p TT force_n}
-        set lines {SENSE_INT -2.5 sense_p sense_n FORCE_INT 0.0 force_p force_n}
+        set lines $tester_lines
     } else {
         set controls [list FSB$k sense_p FS$k force_n G${k}ONB gate_p G${k}ON gate_n ZG$k park_gate ZS$k park_source]
-        set lines [list K$k -2.5 sense_p sense_n F$k 0.0 force_p park_source G$k 2.5 gate_p park_gate]
+        set lines [string map [list "K " "K$k " "F " "F$k " "G " "G$k "] $channel_lines]
     }
     foreach {port name} $controls {
         set y [expr {[dict get $row_y $name] + [lindex [dict get $finger_half $name] [expr {$k - 1}]] + 0.25}]
@@ -197,50 +221,56 @@ for {set k 1} {$k <= 5} {incr k} {
     }
 
     # channel lines in metal4
-    foreach {port offset first last} $lines {
+    foreach {port offset ends} $lines {
         set x [expr {$cx + $offset}]
-        rect metal4 [expr {$x - 0.3}] [expr {[bottom_comb $last] - 0.3}] [expr {$x + 0.3}] [expr {[bottom_comb $first] + 0.3}]
-        dict set labels $port [list metal4 [expr {$x - 0.2}] [expr {[bottom_comb $last] + 1.0}] [expr {$x + 0.2}] [expr {[bottom_comb $last] + 1.5}]]
+        set ys {}
+        foreach {name side} $ends {
+            set y [comb $name $side]
+            lappend ys $y
+            via via2 metal2 metal3 $x $y
+            via via3 metal3 metal4 $x $y
+        }
+        set low [tcl::mathfunc::min {*}$ys]
+        set high [tcl::mathfunc::max {*}$ys]
+        rect metal4 [expr {$x - 0.3}] [expr {$low - 0.3}] [expr {$x + 0.3}] [expr {$high + 0.3}]
+        dict set labels $port [list metal4 [expr {$x - 0.2}] [expr {$low + 1.0}] [expr {$x + 0.2}] [expr {$low + 1.5}]]
     }
-    foreach {port offset first last} $lines {
-        set x [expr {$cx + $offset}]
-        foreach name [dict keys $row_y] {
-            set y [bottom_comb $name]
-            if {$y <= [bottom_comb $first] && $y >= [bottom_comb $last] && [lsearch $table $name] >= 0} {
-                if {$k < 5 && $offset != 0.0 && $name in {force_p force_n park_source}} continue
-                if {$k < 5 && $offset != -2.5 && $name in {sense_p sense_n}} continue
-                if {$k < 5 && $offset != 2.5 && $name in {gate_p gate_n park_gate}} continue
-                if {$k == 5 && $offset != 0.0 && $name in {force_p force_n}} continue
-                if {$k == 5 && $offset != -2.5 && $name in {sense_p sense_n}} continue
-                via via2 metal2 metal3 $x $y
-                via via3 metal3 metal4 $x $y
-            }
+    if {$k == 5} continue
+
+    # source park chain
+    foreach {upper lower} {chain_a chain_b chain_b chain_c chain_c chain_d chain_d park_source} {
+        rect metal2 [expr {$cx - 3.4}] [comb $lower top] [expr {$cx + 3.4}] [comb $upper bottom]
+    }
+    set x [expr {$cx + $chain_vdd_x}]
+    rect metal1 [expr {$x - 0.3}] [expr {[lindex [dict get $gate_rows chain_d] 2] - 0.1}] [expr {$x + 0.3}] [expr {$y_top + 1.0}]
+    foreach name {chain_a chain_b chain_c chain_d} {
+        lassign [dict get $gate_rows $name] x0 gate_top gate_bottom
+        foreach y [list $gate_top $gate_bottom] {
+            rect metal1 [expr {$x - 0.3}] $y $x0 [expr {$y + 0.23}]
         }
     }
 
-    # parks' sources to VSS
-    if {$k < 5} {
-        foreach name {park_gate park_source} {
-            set y [top_comb $name]
-            rect metal2 [expr {$cx + 3.4}] [expr {$y - 0.35}] [expr {$cx + 4.9}] [expr {$y + 0.35}]
-            via via1 metal1 metal2 [expr {$cx + 4.6}] $y
-        }
+    # parks to VSS
+    foreach {name side} {park_gate top park_source bottom} {
+        set y [comb $name $side]
+        rect metal2 [expr {$cx + 3.4}] [expr {$y - 0.35}] $x2 [expr {$y + 0.35}]
+        via via1 metal1 metal2 [expr {$cx + $supply_x}] $y
     }
 }
-set x_right [expr {10.0 + $pitch_x * 4 + 5.0}]
+set x_right [expr {$first_x + $pitch_x * 4 + $supply_x + 1.0}]
 
 # Buses
 # Each bus's two rows meet on a metal4 line at the left edge, nested so that none crosses.
-set x_left 5.0
+set x_left [expr {$first_x + $chain_vdd_x - 1.0}]
 foreach {bus upper lower reach} {GATE gate_p gate_n 1.0 FORCE force_p force_n 3.0 SENSE sense_p sense_n 5.0} {
     set x [expr {$x_left - $reach}]
     foreach name [list $upper $lower] {
         set y [top_comb $name]
-        set end [expr {$bus eq "GATE" ? $x_right - $pitch_x : $x_right}]
+        set end [expr {$first_x + $pitch_x * ($bus eq "GATE" ? 3 : 4) + 3.4}]
         rect metal3 [expr {$x - 0.3}] [expr {$y - 0.35}] $end [expr {$y + 0.35}]
         for {set k 1} {$k <= 5} {incr k} {
             if {$k == 5 && $bus eq "GATE"} continue
-            via via2 metal2 metal3 [expr {10.0 + $pitch_x * ($k - 1)}] $y
+            via via2 metal2 metal3 [expr {$first_x + $pitch_x * ($k - 1)}] $y
         }
         via via3 metal3 metal4 $x $y
     }
