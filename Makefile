@@ -47,7 +47,7 @@ layout:
 	done
 	signoff extract signoff/alamon_core.toml pad_pair -D pad_extraction= --out build/layout/extract --to build/layout/extract
 	sed -E '/sky130_fd_pr__diode_/s/$$/ rs_int=0/' build/layout/extract/pad_pair.spice > build/layout/pad_pair.spice
-	echo "layout: build/layout/pad_pair.spice"
+	@echo "layout: build/layout/pad_pair.spice"
 
 extract: layout
 	signoff run signoff/alamon_core.toml

@@ -85,10 +85,16 @@ The project needs `signoff`, the machine's sign-off command, installed beside ng
 signoff/alamon.toml` runs every bench at the typical, slow and fast corners of the locked limits in
 `signoff/alamon.limits.toml` (an unedited copy of the locked file) and judges each figure. Only a run
 whose last line is SIGNOFF PASS is signed off. Today's verdict is SIGNOFF OPEN: the rows and parts
-listed in `signoff/pending` are not met or not built yet, among them the behavioural model, the
-sequencer and its flow, and the layout of the mux, sensors and pad pair. CI (`.ci/run`) installs the
-Python packages, runs the sensor characterisation and `make test`, runs `signoff run` on each
-configuration in `signoff/` and prints `signoff/pending`.
+listed in `signoff/pending` are not met or not built yet, among them the behavioural model and the
+sequencer and its flow. CI (`.ci/run`) installs the Python packages, runs the sensor characterisation
+and `make test`, draws the core (`make layout`), runs `signoff run` on each configuration in
+`signoff/` and prints `signoff/pending`.
+
+The Kelvin mux, the sensors and the pad pair are drawn by the Magic scripts in `layout/` and signed
+off in `signoff/alamon_core.toml` (DRC, LVS, capacitance extraction and one row on each block alone).
+`signoff/alamon.toml` simulates those three blocks from their extracted netlists, with wiring
+capacitance only. The pad pair's netlist is Magic's extraction with `rs_int=0` added to every diode,
+as in its schematic, because the kit's sub-nanohm diode resistance slowed its HBM transient sixtyfold.
 
 ## Documents
 
