@@ -2,7 +2,7 @@
 .include ../cells/kelvin_mux.spice
 .param vdd=3.3
 
-* channel 1 sense and the tester's sense switch closed, everything else open
+* channel 1 sense and the tester's sense switch closed, everything else open, the source clamp off
 vsupply vdd 0 {vdd}
 vfs1 fs1 0 {vdd}
 vfsb1 fsb1 0 0
@@ -34,7 +34,7 @@ vg4 g4 0 0
 xmux force sense gate f1 k1 g1 f2 k2 g2 f3 k3 g3 f4 k4 g4 force_int sense_int
 + fs1 fsb1 gate_off gate_offb z_off z_off fs_off fsb_off gate_off gate_offb z_off z_off
 + fs_off fsb_off gate_off gate_offb z_off z_off fs_off fsb_off gate_off gate_offb z_off z_off
-+ tt ttb vdd 0 kelvin_mux
++ tt ttb vdd 0 z_off kelvin_mux
 
 .control
 set num_threads=1

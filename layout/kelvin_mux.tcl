@@ -2,8 +2,9 @@
 
 # Device sizes
 # row  type  total w  l  fingers, per channel column and for the tester column; a row runs
-# across the block, so every column of one row shares its height. The chain rows are the
-# source park's four series L=20 devices (gates at VDD), park_source its switch.
+# across the block, so every column of one row shares its height. park_source is the source
+# park's switch, the chain rows its four series L=20 devices (gates at VDD) down to VSS, and
+# clamp the source clamp that PARK turns on.
 set rows {
     sense_p     pfet 48 0.5 6
     force_p     pfet 8  0.5 2
@@ -12,11 +13,12 @@ set rows {
     force_n     nfet 2  0.5 2
     sense_n     nfet 16 0.5 2
     park_gate   nfet 1  0.5 2
+    park_source nfet 0.42 1 1
     chain_a     nfet 0.42 20 1
     chain_b     nfet 0.42 20 1
     chain_c     nfet 0.42 20 1
     chain_d     nfet 0.42 20 1
-    park_source nfet 0.42 1 1
+    clamp       nfet 4  1  2
 }
 set channel4 {
     gate_p      pfet 24 0.5 4
@@ -161,7 +163,7 @@ proc bottom_comb {name} {
     return [expr {[dict get $::row_y $name] - [dict get $::half $name] - 1.85}]
 }
 set y_top [expr {[top_comb sense_p] + 2.0}]
-set y_bottom [expr {[bottom_comb park_source] - 2.0}]
+set y_bottom [expr {[bottom_comb clamp] - 2.0}]
 
 # Channel columns
 # Each channel's F, K and G leave on their own metal4 lines at -2.5, 0 and +2.5 um from the
@@ -173,7 +175,7 @@ set chain_vdd_x -11.6
 set first_x 20.0
 set channel_lines {
     K -2.5 {sense_p bottom sense_n bottom}
-    F 0.0  {force_p bottom force_n bottom chain_a top}
+    F 0.0  {force_p bottom force_n bottom park_source top clamp top}
     G 2.5  {gate_p bottom gate_n bottom park_gate bottom}
 }
 set tester_lines {
@@ -238,7 +240,7 @@ for {set k 1} {$k <= 5} {incr k} {
     if {$k == 5} continue
 
     # source park chain
-    foreach {upper lower} {chain_a chain_b chain_b chain_c chain_c chain_d chain_d park_source} {
+    foreach {upper lower} {park_source chain_a chain_a chain_b chain_b chain_c chain_c chain_d} {
         rect metal2 [expr {$cx - 3.4}] [comb $lower top] [expr {$cx + 3.4}] [comb $upper bottom]
     }
     set x [expr {$cx + $chain_vdd_x}]
@@ -250,14 +252,25 @@ for {set k 1} {$k <= 5} {incr k} {
         }
     }
 
+    # source clamp gate to the PARK line in metal3
+    lassign [dict get $gate_rows clamp] x0 gate_top gate_bottom
+    set park_x [expr {$cx - 5.0}]
+    set park_y [expr {$gate_top + 0.115}]
+    rect metal1 [expr {$park_x - 0.3}] $gate_top $x0 [expr {$gate_top + 0.23}]
+    via via1 metal1 metal2 $park_x $park_y
+    via via2 metal2 metal3 $park_x $park_y
+
     # parks to VSS
-    foreach {name side} {park_gate top park_source bottom} {
+    foreach {name side} {park_gate top chain_d bottom clamp bottom} {
         set y [comb $name $side]
         rect metal2 [expr {$cx + 3.4}] [expr {$y - 0.35}] $x2 [expr {$y + 0.35}]
         via via1 metal1 metal2 [expr {$cx + $supply_x}] $y
     }
 }
 set x_right [expr {$first_x + $pitch_x * 4 + $supply_x + 1.0}]
+set park_start [expr {$first_x - 5.3}]
+rect metal3 $park_start [expr {$park_y - 0.3}] [expr {$first_x + $pitch_x * 3 - 4.7}] [expr {$park_y + 0.3}]
+dict set labels PARK [list metal3 [expr {$park_start + 0.1}] [expr {$park_y - 0.2}] [expr {$park_start + 0.5}] [expr {$park_y + 0.2}]]
 
 # Buses
 # Each bus's two rows meet on a metal4 line at the left edge, nested so that none crosses.
