@@ -116,7 +116,8 @@ xgate_park_drive gate_park_b ZG VDD VSS ctrl_park_driver
 * The flag is set (VCCD missing) when the read-mode pull-up from the buffer bias line (0.25 uA)
 * beats the VCCD-gated nMOS, near VCCD = 1 V; it then forces power-down, which removes the pull-up,
 * and the keeper holds it. The keeper is gated by VCCD, so a rising VCCD clears the flag near
-* 1.1 V. Once clear and in power-down the detector carries no current.
+* 1.1 V. Once clear and in power-down the detector carries no current. In test mode there is no
+* pull-up, so a falling VCCD is not flagged and the latches keep the test state.
 xpresent flag VCCD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ passes 0.25 uA at VCCD near 1 V
 xpresent_pull_up flag BIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17  $ the buffer's bias device, 0.25 uA
 xkeep_switch keep flag_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
@@ -185,7 +186,7 @@ xactive_delay4 active3 active4 flag_b VDD VSS ctrl_delay_stage
 xclamp active active4 clamp VDD VSS ctrl_nor2
 xclamp_invert clamp clamp_b VDD VSS ctrl_inverter
 xclamp_drive_p PARK clamp_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ closes over about 1 us
-xclamp_drive_n PARK clamp_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3  $ opens against the MIM within 20 ns
+xclamp_drive_n PARK clamp_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ opens over about 200 ns, so the clamps return their channel charge to VSS
 xclamp_hold PARK VDD sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ five times the other load on PARK
 
 * force on, while a force switch is closed in read mode

@@ -83,12 +83,12 @@ xleg2_m4 leg2_x4 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 
 xleg2_c4 force_out cg2 leg2_x4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
 
 * force steering
-* Between channels the force current goes to a dump held near 2.1 V, so the bus keeps its charge
+* Between channels the force current goes to a dump held near 2 V, so the bus keeps its charge
 * and the mirror and its cascode gates run on undisturbed.
 xsteer_on FORCE FONB force_out VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17  $ as the F switch, 3.5 mV at I_F
 xsteer_dump dump FON force_out VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ narrow, so it leaks little of I_F while off
-xdump_upper dump dump dump_mid VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17  $ 1.9 to 2.2 V at 2.9 uA, inside the cascode's range at 3.0 V
-xdump_lower dump_mid dump_mid VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
+xdump_upper dump dump dump_mid VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=8 as=8 pd=33 ps=33  $ near 2 V at I_F, near the bus at the gap and inside the cascode's range at 3.0 V
+xdump_lower dump_mid dump_mid VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=8 as=8 pd=33 ps=33
 
 * trim gate switches
 xcg0_n PC T0 cg0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
