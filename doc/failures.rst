@@ -65,14 +65,63 @@ still rising by about 1 mV/us when the bench read it at 200 us (a probe of the d
 1.72 V at 200 us and 1.77 V at 390 us). The bench now gives the first channel 400 us. With both
 fixes ``testmode`` reads 0.28 mV at ss (one run of the bench through ``scripts/run_bench.py``).
 
-Open: VCCD fail-safe trips late when VCCD falls slowly
-------------------------------------------------------
+VCCD fail-safe tripped late when VCCD fell slowly
+-------------------------------------------------
 
-With VDD up and VCCD falling slowly, the VCCD-presence detector in ``ctrl`` forces power-down only
-when VCCD reaches 0.43 V at ss and 0.84 V at tt (1.03 V at ff), against about 1 V as required. The
-detector has no static current, so its pull-up is a few pA at the slow corner. The settled states
-with VCCD at 0 are correct at every corner. A detector that trips at 1 V at both ends needs a bias
-current or a reference, and is still to be designed.
+With VDD up and VCCD falling slowly, the first VCCD-presence detector in ``ctrl`` forced power-down
+only when VCCD reached 0.43 V at ss and 0.84 V at tt (1.03 V at ff). It had no static current, so
+its pull-up was a few pA at the slow corner. The detector now compares a 0.25 uA pull-up, taken from
+the buffer bias line and present only in read mode, against a VCCD-gated nMOS, with a VCCD-gated
+keeper for hysteresis. It trips at 1.07 V at the slow corner, 1.00 V at tt and 0.92 V at the fast
+corner, and draws nothing in power-down (scratch runs of ``ctrl`` with a slow VCCD ramp). A first
+keeper was weaker than the VCCD-gated nMOS, so the flag dropped back once power-down removed the
+pull-up. The keeper was resized.
+
+Parks opened during supply ramps
+--------------------------------
+
+With PD high and 2 us supply ramps, every sensor source rose to about 1.3 V and every gate to
+about 1.0 V for the whole ramp, because the delay-chain capacitors started at VSS, so the delayed
+copies powered up high and the park gates opened. Each delay stage's MIM now goes to VDD, so its
+ramp node follows VDD up and its output powers up low, and a clear input sets the same state while
+VCCD is missing. With that alone, ``sequencing`` still read 682 mV at tt, because a park stack
+with its gates at VDD coupled the ramp into the source. The small park switch was moved to the
+source side, and a clamp nMOS on every source and gate (``PARK``, held up from the start of a ramp
+by a MIM) sinks the well coupling. ``sequencing`` now reads 14.4 mV at the slow corner.
+
+Sensor below VSS at a channel change
+------------------------------------
+
+In the first macro the old channel's parks closed about 0.6 us after its switches opened, and the
+floating sensor dragged its gate to -0.59 V. The gate park now closes in the same edge that opens
+G, and the source comes down one delay step later through a weak park. A first weak park, a long
+nMOS stack with a switched gate, dumped its channel charge onto the source and put it at -0.36 V
+when it opened (scratch run at ff). The stack's gates are now tied to VDD and only a small switch
+next to the source is driven. Park drivers that opened in a nanosecond put -37 to -44 mV on the
+nodes they released, so each park driver now opens over about 100 ns. On TEST entry the tester
+switches closed onto the discharged 100 pF of the tester in about a nanosecond, and the gate went
+to -0.26 V, so the tester switches now close over about 100 ns. A clamp that released fast put
+-39 mV on S4 (``modes`` at tt) and now releases over about 200 ns. ``modes`` reads -22.1, -26.1 and
+-29.2 mV at the slow, typical and fast corners.
+
+Layout: vias erased by later metal
+----------------------------------
+
+In the first ``tid_sensors`` script a metal painted after a via erased the via's cut, so two
+islands were left off their buses and LVS failed. Every script now paints its vias last. A via2 of
+0.26 um was below Magic's minimum and wrote no cut, so the scripts use 0.34 um cuts.
+
+Layout: pad pair rules and slow extracted diodes
+------------------------------------------------
+
+The rail clamp's per-instance drain plates left 0.74 um gaps, so LVS saw separate drain nets. A
+continuous metal2 band along each row joins them. Neighbouring clamp instances that share a guard
+ring had their implants 0.02 um too close (28 ``hvntm.2`` errors), and a 24.30 um pitch now lets
+the ring bars overlap. Plates 0.2 um apart broke the wide-metal spacing (``met2.3a``, ``met2.3b``),
+so the gaps are 0.3 um and the supply straps stay 0.2 um back. The extracted diodes carry the kit's
+sub-nanohm series resistance, which made the 2 us HBM transient of the extracted pair take 6 min
+instead of 6 s. ``make layout`` therefore writes the pair's extraction with ``rs_int=0`` on every
+diode, as its schematic has, and sign-off checks that netlist against the schematic.
 
 Open: OTA gain below 80 dB at low output
 ----------------------------------------
