@@ -4,14 +4,14 @@
 # row  type  total w  l  fingers, per channel column and for the tester column; a row runs
 # across the block, so every column of one row shares its height. park_source is the source
 # park's switch, the chain rows its four series L=20 devices (gates at VDD) down to VSS, and
-# clamp the source clamp that PARK turns on.
+# clamp and clamp_gate the source and gate clamps that PARK turns on.
 set rows {
     sense_p     pfet 48 0.5 6
     force_p     pfet 8  0.5 2
     gate_p      pfet 4  0.5 2
     gate_n      nfet 4  0.5 2
-    force_n     nfet 2  0.5 2
-    sense_n     nfet 16 0.5 2
+    force_n     nfet 2  1   2
+    sense_n     nfet 4  0.5 2
     park_gate   nfet 1  0.5 2
     park_source nfet 0.42 1 1
     chain_a     nfet 0.42 20 1
@@ -19,6 +19,7 @@ set rows {
     chain_c     nfet 0.42 20 1
     chain_d     nfet 0.42 20 1
     clamp       nfet 4  1  2
+    clamp_gate  nfet 1  1  2
 }
 set channel4 {
     gate_p      pfet 24 0.5 4
@@ -27,8 +28,8 @@ set channel4 {
 set tester {
     sense_p     pfet 48 0.5 6
     force_p     pfet 8  0.5 2
-    force_n     nfet 2  0.5 2
-    sense_n     nfet 16 0.5 2
+    force_n     nfet 2  1   2
+    sense_n     nfet 4  0.5 2
 }
 
 set top kelvin_mux
@@ -163,7 +164,7 @@ proc bottom_comb {name} {
     return [expr {[dict get $::row_y $name] - [dict get $::half $name] - 1.85}]
 }
 set y_top [expr {[top_comb sense_p] + 2.0}]
-set y_bottom [expr {[bottom_comb clamp] - 2.0}]
+set y_bottom [expr {[bottom_comb clamp_gate] - 2.0}]
 
 # Channel columns
 # Each channel's F, K and G leave on their own metal4 lines at -2.5, 0 and +2.5 um from the
@@ -176,7 +177,7 @@ set first_x 20.0
 set channel_lines {
     K -2.5 {sense_p bottom sense_n bottom}
     F 0.0  {force_p bottom force_n bottom park_source top clamp top}
-    G 2.5  {gate_p bottom gate_n bottom park_gate bottom}
+    G 2.5  {gate_p bottom gate_n bottom park_gate bottom clamp_gate top}
 }
 set tester_lines {
     SENSE_INT -2.5 {sense_p bottom sense_n bottom}
@@ -260,8 +261,13 @@ for {set k 1} {$k <= 5} {incr k} {
     via via1 metal1 metal2 $park_x $park_y
     via via2 metal2 metal3 $park_x $park_y
 
+    # gate clamp's gate up to the same PARK via
+    lassign [dict get $gate_rows clamp_gate] x0 clamp_gate_top
+    rect metal1 [expr {$park_x - 0.3}] $clamp_gate_top $x0 [expr {$clamp_gate_top + 0.23}]
+    rect metal1 [expr {$park_x - 0.3}] $clamp_gate_top [expr {$park_x + 0.3}] [expr {$gate_top + 0.23}]
+
     # parks to VSS
-    foreach {name side} {park_gate top chain_d bottom clamp bottom} {
+    foreach {name side} {park_gate top chain_d bottom clamp bottom clamp_gate bottom} {
         set y [comb $name $side]
         rect metal2 [expr {$cx + 3.4}] [expr {$y - 0.35}] $x2 [expr {$y + 0.35}]
         via via1 metal1 metal2 [expr {$cx + $supply_x}] $y
