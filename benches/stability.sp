@@ -23,12 +23,12 @@ xctrl vdd vccd 0 sel1 sel0 pd test trim2 trim1 trim0 en enb chk chkb tt ttb
 + fs3 fsb3 gon3 gonb3 zg3 zs3 fs4 fsb4 gon4 gonb4 zg4 zs4
 + t2 t2b t1 t1b t0 t0b fon fonb pre preb ibp ctrl
 xmirror vdd 0 iref force isk ibn ibp en enb chk chkb t2 t2b t1 t1b t0 t0b fon fonb mirror
-xota vdd 0 vref sense ota_out ibn isk en enb ota
+xota vdd 0 vref sense ota_out ibn isk en enb pre preb ota
 xmux force sense gate s1 s1 g1 s2 s2 g2 s3 s3 g3 s4 s4 g4 force_int sense_int
 + fs1 fsb1 gon1 gonb1 zg1 zs1 fs2 fsb2 gon2 gonb2 zg2 zs2
 + fs3 fsb3 gon3 gonb3 zg3 zs3 fs4 fsb4 gon4 gonb4 zg4 zs4
 + tt ttb vdd 0 kelvin_mux
-xbuffer vdd 0 gate feedback vo ibp en enb buffer
+xbuffer vdd 0 gate feedback vo ibp en enb pre preb buffer
 xpads atb_force atb_sense force_int sense_int vdd 0 pad_pair
 xsensors s1 g1 s2 g2 s3 g3 s4 g4 0 irradiated_sensors dose={dose}
 cload vo 0 10p

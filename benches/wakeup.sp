@@ -1,62 +1,139 @@
 * alamon wake-up
-.param vdd=3.3 vccd=1.8 dose=0 sel0=0 sel1=0
+.param vdd=3.3 vccd=1.8 dose=0 sel0=0 sel1=0 trim2=1 trim1=0 trim0=0 ota_cold=0 buffer_cold=0
 .include macro_bench.spice
 
 * supplies rise in 2 us
 vdd vdd 0 pwl(0 0 2u {vdd})
 vccd vccd 0 pwl(0 0 2u {vccd})
 
-* 1 ms of power-down, then PD falls at 1.01 ms on a fixed channel
+* 1 ms of power-down, then PD falls at 1.01 ms on a fixed channel and trim code
 v_pd pd_source 0 pwl(0 0 2u {vccd} 1.01m {vccd} 1.01001m 0)
 v_test test_source 0 0
 v_sel0 sel0_source 0 pwl(0 0 2u {sel0*vccd})
 v_sel1 sel1_source 0 pwl(0 0 2u {sel1*vccd})
-v_trim2 trim2_source 0 pwl(0 0 2u {vccd})
-v_trim1 trim1_source 0 0
-v_trim0 trim0_source 0 0
+v_trim2 trim2_source 0 pwl(0 0 2u {trim2*vccd})
+v_trim1 trim1_source 0 pwl(0 0 2u {trim1*vccd})
+v_trim0 trim0_source 0 pwl(0 0 2u {trim0*vccd})
+
+* cold start
+* Charge left on the floating first-stage outputs after minutes of power-down is not known, so
+* each is forced to a rail for the last 10 us of power-down and let go as PD falls. VO is read
+* for power-down in the last microsecond, after the forcing has settled.
+v_ota_cold ota_cold 0 {ota_cold*vdd}
+v_buffer_cold buffer_cold 0 {buffer_cold*vdd}
+v_cold_hold cold_hold 0 pwl(0 0 1m 0 1.00001m 1 1.01m 1 1.01001m 0)
+s_ota_cold xdut.xota.first_out ota_cold cold_hold 0 cold_switch
+s_buffer_cold xdut.xbuffer.first_out buffer_cold cold_hold 0 cold_switch
+.model cold_switch sw vt=0.5 vh=0.1 ron=100 roff=1e12
+
+* timestep marks
+* A mark every 2 us after PD falls keeps the settling edge resolved, while power-down is crossed
+* in long steps.
+v_steps steps 0 pwl(0 0 1.009m 0 1.010m 0 1.012m 1m 1.014m 0 1.016m 1m 1.018m 0 1.020m 1m
++ 1.022m 0 1.024m 1m 1.026m 0 1.028m 1m 1.030m 0 1.032m 1m 1.034m 0 1.036m 1m
++ 1.038m 0 1.040m 1m 1.042m 0 1.044m 1m 1.046m 0 1.048m 1m 1.050m 0 1.052m 1m
++ 1.054m 0 1.056m 1m 1.058m 0 1.060m 1m 1.062m 0 1.064m 1m 1.066m 0 1.068m 1m
++ 1.070m 0 1.072m 1m 1.074m 0 1.076m 1m 1.078m 0 1.080m 1m 1.082m 0 1.084m 1m
++ 1.086m 0 1.088m 1m 1.090m 0 1.092m 1m 1.094m 0 1.096m 1m 1.098m 0 1.100m 1m
++ 1.102m 0 1.104m 1m 1.106m 0 1.108m 1m 1.110m 0 1.112m 1m 1.114m 0 1.116m 1m
++ 1.118m 0 1.120m 1m 1.122m 0 1.124m 1m 1.126m 0 1.128m 1m 1.130m 0 1.132m 1m
++ 1.134m 0 1.136m 1m 1.138m 0 1.140m 1m)
+r_steps steps 0 1meg
 
 .option method=gear
-.save v(vo)
+.save v(vo) v(s1) v(s2) v(s3) v(s4)
 .control
 set num_threads=1
-let settle = vector(8)
+let settle = 0*vector(24)
+let source_peak = 0*vector(24)
 set run = 0
-foreach krad 0 356.7
-  foreach channel 1 2 3 4
-    alterparam dose = $krad
-    if $channel = 1
-      alterparam sel1 = 0
-      alterparam sel0 = 0
-    end
-    if $channel = 2
-      alterparam sel1 = 0
-      alterparam sel0 = 1
-    end
-    if $channel = 3
-      alterparam sel1 = 1
-      alterparam sel0 = 0
-    end
-    if $channel = 4
-      alterparam sel1 = 1
-      alterparam sel0 = 1
-    end
-    reset
-    tran 0.5u 1.26m 0 0.5u uic
+foreach code 0 4 7
+  alterparam trim2 = 0
+  alterparam trim1 = 0
+  alterparam trim0 = 0
+  if $code = 4
+    alterparam trim2 = 1
+  end
+  if $code = 7
+    alterparam trim2 = 1
+    alterparam trim1 = 1
+    alterparam trim0 = 1
+  end
 
-    * the last moment VO is more than 1 mV from its final value
-    meas tran vo_final avg v(vo) from=1.25m to=1.26m
-    let outside = abs(v(vo) - vo_final*unitvec(length(time))) gt 1m
-    let late = (time - 1.01m)*outside
-    let settle_now = 1e6*maximum(late)
-    let const.settle[$run] = settle_now
-    echo "channel $channel at $krad krad settles in $&settle_now us"
-    let next = $run + 1
-    set run = "$&next"
+  * the OTA from VDD and the buffer from VSS at codes 0 and 7, the other way round at code 4
+  if $code = 4
+    alterparam ota_cold = 0
+    alterparam buffer_cold = 1
+  else
+    alterparam ota_cold = 1
+    alterparam buffer_cold = 0
+  end
+  foreach krad 0 356.7
+    alterparam dose = $krad
+    foreach channel 1 2 3 4
+      alterparam sel1 = 0
+      alterparam sel0 = 0
+      if $channel = 2
+        alterparam sel0 = 1
+      end
+      if $channel = 3
+        alterparam sel1 = 1
+      end
+      if $channel = 4
+        alterparam sel1 = 1
+        alterparam sel0 = 1
+      end
+      reset
+      tran 10u 1.14m uic
+      let index = vector(length(time))
+
+      * refuse a macro whose VO was not at VSS in power-down
+      let powered_down = (time ge 1.009m)*(time lt 1.0099m)
+      let vo_off = maximum(abs(v(vo))*powered_down)
+      if vo_off > 10m
+        echo "channel $channel at $krad krad, code $code: VO $&vo_off V before PD falls, so the macro never powered down"
+        set never_off = 1
+      end
+
+      * interpolate the last crossing of the 1 mV band round the final VO
+      let final_window = time ge 1.13m
+      let vo_final = mean(v(vo)*final_window)/mean(final_window)
+      let vo_error = abs(v(vo) - vo_final)
+      let last = maximum((vo_error gt 1m)*index)
+      if last >= length(time) - 1
+        set no_edge = 1
+        let last = length(time) - 2
+      end
+      let t_last = time[last] + (vo_error[last] - 1m)/(vo_error[last] - vo_error[last+1])*(time[last+1] - time[last])
+      if t_last < 1.01m
+        set no_edge = 1
+      end
+      let settle_now = 1e6*(t_last - 1.01m)
+
+      * peak of the selected source, which the force bus drives
+      let awake = time ge 1.01m
+      let peak_now = maximum(v(s$channel)*awake)
+      let const.settle[$run] = settle_now
+      let const.source_peak[$run] = peak_now
+      echo "channel $channel at $krad krad, code $code: settles in $&settle_now us, source peak $&peak_now V, final VO $&vo_final V"
+      let next = $run + 1
+      set run = "$&next"
+    end
   end
 end
 
 setplot const
 let worst_us = maximum(settle)
-echo "settle_us = $&worst_us"
+let worst_peak = maximum(source_peak)
+if $?never_off
+  echo "no settle_us: VO was not at VSS before PD fell"
+else
+  if $?no_edge
+    echo "no settle_us: a run did not settle inside its window"
+  else
+    echo "source_peak_v = $&worst_peak"
+    echo "settle_us = $&worst_us"
+  end
+end
 .endc
 .end

@@ -1,5 +1,5 @@
 * alamon output buffer
-.subckt buffer VDD VSS IN FB OUT IBIAS EN ENB
+.subckt buffer VDD VSS IN FB OUT IBIAS EN ENB PRE PREB
 
 * bias mirror
 * Units of 0.25 uA: three in the tail, seven in the output source. The output slews
@@ -20,13 +20,13 @@ xload_diode mirror mirror VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=4 ad=6 as=
 xload_out first_out mirror VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=4 ad=6 as=6 pd=25 ps=25
 
 * output stage
-xdrive1 OUT first_out VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
-xdrive2 OUT first_out VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
-xdrive3 OUT first_out VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
-xdrive4 OUT first_out VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
-xdrive5 OUT first_out VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
-xdrive6 OUT first_out VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
-xdrive7 OUT first_out VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xdrive1 OUT first_out drive_return VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xdrive2 OUT first_out drive_return VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xdrive3 OUT first_out drive_return VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xdrive4 OUT first_out drive_return VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xdrive5 OUT first_out drive_return VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xdrive6 OUT first_out drive_return VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xdrive7 OUT first_out drive_return VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
 xsource1 OUT IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
 xsource2 OUT IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
 xsource3 OUT IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
@@ -40,12 +40,33 @@ xsource7 OUT IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 
 xcomp first_out miller sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xzero miller OUT VSS sky130_fd_pr__res_high_po w=0.35 l=70
 
+* second stage return
+* Closed only in read mode after the preset. W=8 drops under 1 mV at 1.75 uA.
+xrun_enable drive_return EN drive_enable VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
+xrun_preset drive_enable PREB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
+
+* preset replica
+* Four copies of a driver at the drivers' current density. The sources are short, so the bias
+* line sees little extra gate.
+xreplica1 replica replica replica_return VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xreplica2 replica replica replica_return VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xreplica3 replica replica replica_return VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xreplica4 replica replica replica_return VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xreplica_return replica_return PRE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
+xreplica_source1 replica IBIAS replica_head VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
+xreplica_source2 replica IBIAS replica_head VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
+xreplica_source3 replica IBIAS replica_head VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
+xreplica_source4 replica IBIAS replica_head VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
+xreplica_head replica_head PREB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+xpreset_n first_out PRE replica VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xpreset_p first_out PREB replica VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+
 * power down
-* VO is pulled to VSS.
+* VO is held at VSS through power-down and the preset. first_out floats.
 xoff_bias IBIAS EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xoff_mirror mirror ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xoff_first first_out ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xoff_out OUT ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xhold_out OUT PRE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
 * wiring
 c_wire_first first_out VSS 20f  $ estimated wire load
