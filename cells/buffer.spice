@@ -10,14 +10,25 @@ xtail2 tail IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 p
 xtail3 tail IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
 
 * input pair
-* Wide for a low VSG and n-well on the tail, so a 1.6 V input leaves the tail device in saturation at 3.0 V.
-xin first_out IN tail tail sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=8 as=8 pd=33 ps=33
-xfeedback mirror FB tail tail sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=8 as=8 pd=33 ps=33
+* Four W=64 L=4 devices in series per side keep W/L at 4 for a low VSG, so a 1.6 V input leaves the
+* tail device in saturation at 3.0 V, with 16 times the first cut's area for matching. The n-well is
+* on the tail.
+xin1 first_out IN in_1 tail sky130_fd_pr__pfet_g5v0d10v5 w=64 l=4 ad=32 as=32 pd=65 ps=65
+xin2 in_1 IN in_2 tail sky130_fd_pr__pfet_g5v0d10v5 w=64 l=4 ad=32 as=32 pd=65 ps=65
+xin3 in_2 IN in_3 tail sky130_fd_pr__pfet_g5v0d10v5 w=64 l=4 ad=32 as=32 pd=65 ps=65
+xin4 in_3 IN tail tail sky130_fd_pr__pfet_g5v0d10v5 w=64 l=4 ad=32 as=32 pd=65 ps=65
+xfeedback1 mirror FB feedback_1 tail sky130_fd_pr__pfet_g5v0d10v5 w=64 l=4 ad=32 as=32 pd=65 ps=65
+xfeedback2 feedback_1 FB feedback_2 tail sky130_fd_pr__pfet_g5v0d10v5 w=64 l=4 ad=32 as=32 pd=65 ps=65
+xfeedback3 feedback_2 FB feedback_3 tail sky130_fd_pr__pfet_g5v0d10v5 w=64 l=4 ad=32 as=32 pd=65 ps=65
+xfeedback4 feedback_3 FB tail tail sky130_fd_pr__pfet_g5v0d10v5 w=64 l=4 ad=32 as=32 pd=65 ps=65
 
 * mirror load
-* Seven W=8 drivers match the W=12 mirror devices in current density (no systematic offset).
-xload_diode mirror mirror VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=4 ad=6 as=6 pd=25 ps=25
-xload_out first_out mirror VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=4 ad=6 as=6 pd=25 ps=25
+* Two W=24 L=4 devices in series keep W/L at 3, the drivers' current density, with four times the
+* first cut's area.
+xload_diode1 mirror mirror load_diode_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=4 ad=12 as=12 pd=25 ps=25
+xload_diode2 load_diode_1 mirror VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=4 ad=12 as=12 pd=25 ps=25
+xload_out1 first_out mirror load_out_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=4 ad=12 as=12 pd=25 ps=25
+xload_out2 load_out_1 mirror VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=4 ad=12 as=12 pd=25 ps=25
 
 * output stage
 xdrive1 OUT first_out drive_return VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
@@ -48,11 +59,11 @@ xrun_preset drive_enable PREB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=
 * preset replica
 * Four copies of a driver at the drivers' current density. The sources are short, so the bias
 * line sees little extra gate.
-xreplica1 replica replica replica_return VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
-xreplica2 replica replica replica_return VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
-xreplica3 replica replica replica_return VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
-xreplica4 replica replica replica_return VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
-xreplica_return replica_return PRE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
+xreplica1 replica replica VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xreplica2 replica replica VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xreplica3 replica replica VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xreplica4 replica replica VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
+xreplica_off replica PREB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3  $ holds the replica off outside the preset, so no node floats
 xreplica_source1 replica IBIAS replica_head VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 xreplica_source2 replica IBIAS replica_head VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 xreplica_source3 replica IBIAS replica_head VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5

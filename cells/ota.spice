@@ -10,17 +10,36 @@ xtail3 tail IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=8 as=8 pd=33 
 xtail4 tail IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=8 as=8 pd=33 ps=33
 
 * input pair
-* Narrow and long for strong inversion: I_tail/gm near 0.4 V keeps Cc near 13 pF.
-xinp first_out INP tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=12 ad=0.5 as=0.5 pd=3 ps=3
-xinn mirror INN tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=12 ad=0.5 as=0.5 pd=3 ps=3
+* Six W=6 L=12 devices in series per side keep W/L at 1/12, so I_tail/gm stays near 0.4 V, with
+* 36 times the first cut's area for matching. More gate would load the sense bus and the check
+* channel's R4 pole.
+xinp1 first_out INP inp_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=12 ad=3 as=3 pd=7 ps=7
+xinp2 inp_1 INP inp_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=12 ad=3 as=3 pd=7 ps=7
+xinp3 inp_2 INP inp_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=12 ad=3 as=3 pd=7 ps=7
+xinp4 inp_3 INP inp_4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=12 ad=3 as=3 pd=7 ps=7
+xinp5 inp_4 INP inp_5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=12 ad=3 as=3 pd=7 ps=7
+xinp6 inp_5 INP tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=12 ad=3 as=3 pd=7 ps=7
+xinn1 mirror INN inn_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=12 ad=3 as=3 pd=7 ps=7
+xinn2 inn_1 INN inn_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=12 ad=3 as=3 pd=7 ps=7
+xinn3 inn_2 INN inn_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=12 ad=3 as=3 pd=7 ps=7
+xinn4 inn_3 INN inn_4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=12 ad=3 as=3 pd=7 ps=7
+xinn5 inn_4 INN inn_5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=12 ad=3 as=3 pd=7 ps=7
+xinn6 inn_5 INN tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=12 ad=3 as=3 pd=7 ps=7
 
 * mirror load
-* L=16 for output resistance; VSG stays under 1.5 V at the slow corner.
-xload_diode mirror mirror VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=2 as=2 pd=9 ps=9
-xload_out first_out mirror VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=2 as=2 pd=9 ps=9
+* Four W=16 L=16 devices in series keep the first cut's W/L of 1/4, so VSG stays under 1.5 V at the
+* slow corner, with 16 times its area for matching.
+xload_diode1 mirror mirror load_diode_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 ad=8 as=8 pd=17 ps=17
+xload_diode2 load_diode_1 mirror load_diode_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 ad=8 as=8 pd=17 ps=17
+xload_diode3 load_diode_2 mirror load_diode_3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 ad=8 as=8 pd=17 ps=17
+xload_diode4 load_diode_3 mirror VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 ad=8 as=8 pd=17 ps=17
+xload_out1 first_out mirror load_out_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 ad=8 as=8 pd=17 ps=17
+xload_out2 load_out_1 mirror load_out_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 ad=8 as=8 pd=17 ps=17
+xload_out3 load_out_2 mirror load_out_3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 ad=8 as=8 pd=17 ps=17
+xload_out4 load_out_3 mirror VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 ad=8 as=8 pd=17 ps=17
 
 * output stage
-* Three copies of the load device give the same VSG at 1.5 uA, so the pair sees no systematic offset.
+* Three drivers at the load's W/L carry 1.5 uA at the load's VSG, so the pair sees no systematic offset.
 xdrive1 OUT first_out drive_supply VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=2 as=2 pd=9 ps=9
 xdrive2 OUT first_out drive_supply VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=2 as=2 pd=9 ps=9
 xdrive3 OUT first_out drive_supply VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=2 as=2 pd=9 ps=9
@@ -51,15 +70,15 @@ xrun_preset drive_supply PRE drive_enable VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l
 * Eight copies of a driver set first_out to its balanced level while PRE is high. The short
 * sinks add little gate to the bias line. The resistor pulls from the start of the preset, before
 * the bias line is up, so that Cc is moved from either rail in time.
-xreplica1 replica replica replica_supply VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=2 as=2 pd=9 ps=9
-xreplica2 replica replica replica_supply VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=2 as=2 pd=9 ps=9
-xreplica3 replica replica replica_supply VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=2 as=2 pd=9 ps=9
-xreplica4 replica replica replica_supply VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=2 as=2 pd=9 ps=9
-xreplica5 replica replica replica_supply VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=2 as=2 pd=9 ps=9
-xreplica6 replica replica replica_supply VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=2 as=2 pd=9 ps=9
-xreplica7 replica replica replica_supply VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=2 as=2 pd=9 ps=9
-xreplica8 replica replica replica_supply VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=2 as=2 pd=9 ps=9
-xreplica_supply replica_supply PREB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
+xreplica1 replica replica VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=2 as=2 pd=9 ps=9
+xreplica2 replica replica VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=2 as=2 pd=9 ps=9
+xreplica3 replica replica VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=2 as=2 pd=9 ps=9
+xreplica4 replica replica VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=2 as=2 pd=9 ps=9
+xreplica5 replica replica VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=2 as=2 pd=9 ps=9
+xreplica6 replica replica VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=2 as=2 pd=9 ps=9
+xreplica7 replica replica VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=2 as=2 pd=9 ps=9
+xreplica8 replica replica VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=2 as=2 pd=9 ps=9
+xreplica_off replica PRE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3  $ holds the replica off outside the preset, so no node floats
 xreplica_sink1 replica IBIAS replica_foot VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
 xreplica_sink2 replica IBIAS replica_foot VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
 xreplica_sink3 replica IBIAS replica_foot VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9

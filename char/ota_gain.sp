@@ -7,10 +7,12 @@
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 venb enb 0 0
+vpre pre 0 0
+vpreb preb 0 {vdd}
 ibias vdd ibias 0.25u
 isink vdd isink 0
 vref inp 0 2.4
-xota vdd 0 inp inn out ibias isink en enb ota
+xota vdd 0 inp inn out ibias isink en enb pre preb ota
 cload out 0 0.5p
 bfeedback feedback 0 v = 2.4 + v(out) - vtarget_mv/1000
 lfeedback feedback inn 1e9
