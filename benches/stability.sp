@@ -1,5 +1,5 @@
 * alamon loop stability
-.param vdd=3.3 vccd=1.8 dose=0 sel1=0 sel0=0 trim1=0 trim0=0 vinj=1 iinj=0 buffer_vinj=0 buffer_iinj=0
+.param vdd=3.3 vccd=1.8 dose=0 sel1=0 sel0=0 trim2=1 trim1=0 trim0=0 vinj=1 iinj=0 buffer_vinj=0 buffer_iinj=0
 .include irradiated_sensors.spice
 .include ../cells/readout.spice
 
@@ -13,7 +13,7 @@ v_sel1 sel1_source 0 {sel1*vccd}
 v_sel0 sel0_source 0 {sel0*vccd}
 v_pd pd_source 0 0
 v_test test_source 0 0
-v_trim2 trim2_source 0 {vccd}
+v_trim2 trim2_source 0 {trim2*vccd}
 v_trim1 trim1_source 0 {trim1*vccd}
 v_trim0 trim0_source 0 {trim0*vccd}
 
@@ -34,6 +34,12 @@ xsensors s1 g1 s2 g2 s3 g3 s4 g4 0 irradiated_sensors dose={dose}
 cload vo 0 10p
 rload vo 0 10meg
 
+* settled preset timer
+* ngspice reaches this operating point only through its short transient ramp, which ends before
+* ctrl's preset one-shot times out, so its timer is pulled to the level it holds in read mode. The
+* resistor carries no current once the timer is there.
+rtimer_settled xctrl.timer vdd 1meg
+
 * two-injection probe: a series voltage and a shunt current at the gate bus
 vprobe gate ota_out dc 0 ac {vinj}
 iprobe 0 gate dc 0 ac {iinj}
@@ -44,19 +50,23 @@ iprobe_buffer 0 feedback dc 0 ac {buffer_iinj}
 
 .control
 set num_threads=1
-let margins = vector(16)
-let buffer_margins = vector(3)
+let margins = 0*vector(24)
+let buffer_margins = 0*vector(3)
 set case = 0
 foreach krad 0 356.7
-  foreach code 4 7
+  foreach code 0 4 7
     foreach channel 1 2 3 4
       alterparam dose = $krad
+      alterparam trim2 = 0
+      alterparam trim1 = 0
+      alterparam trim0 = 0
+      if $code = 4
+        alterparam trim2 = 1
+      end
       if $code = 7
+        alterparam trim2 = 1
         alterparam trim1 = 1
         alterparam trim0 = 1
-      else
-        alterparam trim1 = 0
-        alterparam trim0 = 0
       end
       if $channel = 1
         alterparam sel1 = 0
@@ -87,7 +97,7 @@ foreach krad 0 356.7
       end
       ac dec 20 10 10meg
       let voltage_ratio = -v(ota_out)/v(gate)
-            set voltage_plot = $curplot
+      set voltage_plot = $curplot
 
       * current injection
       alterparam vinj = 0
@@ -98,7 +108,13 @@ foreach krad 0 356.7
       let loop = 1/(1/(1 + {$voltage_plot}.voltage_ratio) + 1/(1 + current_ratio)) - 1
       let loop_mag = mag(loop)
       let loop_phase = 180/pi*cph(loop)
+      let crossover = 0
       meas ac crossover when loop_mag=1 fall=1
+      if crossover <= 0
+        echo "no crossover: the loop gain never falls through 1"
+        set no_crossover = 1
+        let crossover = 1k
+      end
       meas ac phase_at find loop_phase at=crossover
       let margin = 180 + phase_at
       let dc_gain_db = db(loop_mag[0])
@@ -111,6 +127,7 @@ foreach krad 0 356.7
 end
 
 * buffer loop on sensor 1 at both doses and on the check channel
+alterparam trim2 = 1
 alterparam trim1 = 0
 alterparam trim0 = 0
 alterparam vinj = 0
@@ -128,6 +145,12 @@ foreach krad 0 356.7 0
   alterparam buffer_vinj = 1
   alterparam buffer_iinj = 0
   reset
+  op
+  let held = abs(v(sense) - v(vref))
+  if held > 10m
+    echo "buffer operating point off: sense bus $&held V from VREF"
+    set operating_point_failed = 1
+  end
   ac dec 20 10 10meg
   let voltage_ratio = -v(vo)/v(feedback)
   set voltage_plot = $curplot
@@ -139,7 +162,13 @@ foreach krad 0 356.7 0
   let loop = 1/(1/(1 + {$voltage_plot}.voltage_ratio) + 1/(1 + current_ratio)) - 1
   let loop_mag = mag(loop)
   let loop_phase = 180/pi*cph(loop)
+  let crossover = 0
   meas ac crossover when loop_mag=1 fall=1
+  if crossover <= 0
+    echo "no crossover in the buffer loop"
+    set no_crossover = 1
+    let crossover = 1k
+  end
   meas ac phase_at find loop_phase at=crossover
   let margin = 180 + phase_at
   echo "buffer case $case: crossover $&crossover Hz, margin $&margin deg"
@@ -151,11 +180,15 @@ end
 setplot const
 let worst = minimum(margins)
 let buffer_worst = minimum(buffer_margins)
-if $?operating_point_failed
-  echo "no loop_pm_deg: an operating point did not hold the loop"
+if $?no_crossover
+  echo "no margins: a loop gain never fell through 1"
 else
-  echo "loop_pm_deg = $&worst"
+  if $?operating_point_failed
+    echo "no margins: an operating point did not hold the loop"
+  else
+    echo "loop_pm_deg = $&worst"
+    echo "buffer_pm_deg = $&buffer_worst"
+  end
 end
-echo "buffer_pm_deg = $&buffer_worst"
 .endc
 .end
