@@ -9,7 +9,7 @@
 
 .subckt ctrl VDD VCCD VSS SEL1 SEL0 PD TEST TRIM2 TRIM1 TRIM0 EN ENB CHK CHKB TT TTB
 + FS1 FSB1 G1 GB1 ZG1 ZS1 FS2 FSB2 G2 GB2 ZG2 ZS2 FS3 FSB3 G3 GB3 ZG3 ZS3 FS4 FSB4 G4 GB4 ZG4 ZS4
-+ T2 T2B T1 T1B T0 T0B FON FONB PRE PREB BIAS
++ T2 T2B T1 T1B T0 T0B FON FONB PRE PREB BIAS PARK
 bfs1 FS1 VSS v = (v(SEL1) < 0.9 && v(SEL0) < 0.9) ? 1 : 0
 bfs2 FS2 VSS v = (v(SEL1) < 0.9 && v(SEL0) > 0.9) ? 1 : 0
 bfs3 FS3 VSS v = (v(SEL1) > 0.9 && v(SEL0) < 0.9) ? 1 : 0
@@ -33,7 +33,7 @@ rout out_source OUT 50k
 
 .subckt kelvin_mux FORCE SENSE GATE F1 K1 G1 F2 K2 G2 F3 K3 G3 F4 K4 G4 FORCE_INT SENSE_INT
 + FS1 FSB1 G1ON G1ONB ZG1 ZS1 FS2 FSB2 G2ON G2ONB ZG2 ZS2 FS3 FSB3 G3ON G3ONB ZG3 ZS3
-+ FS4 FSB4 G4ON G4ONB ZG4 ZS4 TT TTB VDD VSS
++ FS4 FSB4 G4ON G4ONB ZG4 ZS4 TT TTB VDD VSS PARK
 rgate GATE VSS 200k
 bsense SENSE VSS v = 2.4 + (loop_open ? 0 : (v(FS1)*loop_k1 + v(FS2)*loop_k2 + v(FS3)*loop_k3
 + + v(FS4)*loop_k4)*(v(GATE) - 0.65))
