@@ -27,16 +27,9 @@ xinn5 inn_4 INN inn_5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=12 ad=3 as=3 pd=7 p
 xinn6 inn_5 INN tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=12 ad=3 as=3 pd=7 ps=7
 
 * mirror load
-* Four W=16 L=16 devices in series keep the first cut's W/L of 1/4, so VSG stays under 1.5 V at the
-* slow corner, with 16 times its area for matching.
-xload_diode1 mirror mirror load_diode_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 ad=8 as=8 pd=17 ps=17
-xload_diode2 load_diode_1 mirror load_diode_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 ad=8 as=8 pd=17 ps=17
-xload_diode3 load_diode_2 mirror load_diode_3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 ad=8 as=8 pd=17 ps=17
-xload_diode4 load_diode_3 mirror VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 ad=8 as=8 pd=17 ps=17
-xload_out1 first_out mirror load_out_1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 ad=8 as=8 pd=17 ps=17
-xload_out2 load_out_1 mirror load_out_2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 ad=8 as=8 pd=17 ps=17
-xload_out3 load_out_2 mirror load_out_3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 ad=8 as=8 pd=17 ps=17
-xload_out4 load_out_3 mirror VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 ad=8 as=8 pd=17 ps=17
+* L=16 for output resistance; VSG stays under 1.5 V at the slow corner.
+xload_diode mirror mirror VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=2 as=2 pd=9 ps=9
+xload_out first_out mirror VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 ad=2 as=2 pd=9 ps=9
 
 * output stage
 * Three drivers at the load's W/L carry 1.5 uA at the load's VSG, so the pair sees no systematic offset.
