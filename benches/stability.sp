@@ -34,12 +34,6 @@ xsensors s1 g1 s2 g2 s3 g3 s4 g4 0 irradiated_sensors dose={dose}
 cload vo 0 10p
 rload vo 0 10meg
 
-* settled preset timer
-* ngspice reaches this operating point only through its short transient ramp, which ends before
-* ctrl's preset one-shot times out, so its timer is pulled to the level it holds in read mode. The
-* resistor carries no current once the timer is there.
-rtimer_settled xctrl.timer vdd 1meg
-
 * two-injection probe: a series voltage and a shunt current at the gate bus
 vprobe gate ota_out dc 0 ac {vinj}
 iprobe 0 gate dc 0 ac {iinj}
@@ -50,6 +44,10 @@ iprobe_buffer 0 feedback dc 0 ac {buffer_iinj}
 
 .control
 set num_threads=1
+
+* Newton finds no read state of ctrl's latches and timer with the extracted core, so each
+* operating point is the end of a 60 us transient from power-up, after PRE has timed out and the
+* loop has settled within a few mV.
 let margins = 0*vector(24)
 let buffer_margins = 0*vector(3)
 set case = 0
@@ -89,6 +87,7 @@ foreach krad 0 356.7
       alterparam vinj = 1
       alterparam iinj = 0
       reset
+      optran 0 0 0 500n 60u 0
       op
       let held = abs(v(sense) - v(vref))
       if held > 10m
@@ -103,6 +102,7 @@ foreach krad 0 356.7
       alterparam vinj = 0
       alterparam iinj = 1
       reset
+      optran 0 0 0 500n 60u 0
       ac dec 20 10 10meg
       let current_ratio = i(vprobe)/(1 - i(vprobe))
       let loop = 1/(1/(1 + {$voltage_plot}.voltage_ratio) + 1/(1 + current_ratio)) - 1
@@ -145,6 +145,7 @@ foreach krad 0 356.7 0
   alterparam buffer_vinj = 1
   alterparam buffer_iinj = 0
   reset
+  optran 0 0 0 500n 60u 0
   op
   let held = abs(v(sense) - v(vref))
   if held > 10m
@@ -157,6 +158,7 @@ foreach krad 0 356.7 0
   alterparam buffer_vinj = 0
   alterparam buffer_iinj = 1
   reset
+  optran 0 0 0 500n 60u 0
   ac dec 20 10 10meg
   let current_ratio = i(vprobe_buffer)/(1 - i(vprobe_buffer))
   let loop = 1/(1/(1 + {$voltage_plot}.voltage_ratio) + 1/(1 + current_ratio)) - 1

@@ -213,7 +213,12 @@ xpreset_drive_b PRE PREB VDD VSS ctrl_driver
 * mode and trim drivers
 xcheck_drive gate4_on_b CHK VDD VSS ctrl_driver
 xcheck_drive_b CHK CHKB VDD VSS ctrl_driver
-xenable_drive read_b EN VDD VSS ctrl_driver
+* EN rises two gates after PRE and one after PREB falls, so at wake-up neither amplifier's second
+* stage (closed by EN, ENB and PRE, PREB together) connects before its preset has started.
+xenable_delay1 read enable_delay1 VDD VSS ctrl_inverter
+xenable_delay2 enable_delay1 enable_delay2 VDD VSS ctrl_inverter
+xenable_delay3 enable_delay2 enable_delay3 VDD VSS ctrl_inverter
+xenable_drive enable_delay3 EN VDD VSS ctrl_driver
 xenable_drive_b EN ENB VDD VSS ctrl_driver
 xtrim2_drive trim2_hb T2 VDD VSS ctrl_driver
 xtrim1_drive trim1_hb T1 VDD VSS ctrl_driver

@@ -101,3 +101,142 @@ of the specification is missed) or minor (a margin or a figure of the model is a
        fastest clock, the moment VO is valid and the pin states at ``done``
        (``doc/sequencer.rst``).
      - The mixed-signal run checks VO at the sampling point (not built yet).
+
+Review of the first macro and its repairs
+-----------------------------------------
+
+The first macro was reviewed at transistor level off its locked corners and between modes. Its
+repairs changed the wake-up, the channel change and the force path, and that change was reviewed
+again before it was built (rows 23 to 25). Every figure is from the schematic unless the row says
+extracted, and names its run (``signoff sim`` or ``scripts/run_bench.py`` at the corner given, or a
+scratch run where none was kept).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - Channel 1 at 356.7 krad woke in 110.3 us at ss, 3.0 V, 70 C and in 163.1 us at the slow
+       corner at trim code 7. Power-down held the OTA's ``first_out`` at VDD, so the small input
+       error after PD fell slewed it down at 12 to 23 mV/us.
+     - major
+     - Each amplifier's second stage is cut from its supply in power-down and while PRE is high.
+       Nothing holds ``first_out``. For 13 to 16 us after EN, a diode-connected replica of the
+       output device presets ``first_out`` to the level at which the stage carries its own bias.
+       The second stage joins only when EN is high and PRE is low.
+     - ``wakeup``: codes 0, 4 and 7, every channel, 0 and 356.7 krad, from cold starts with
+       ``first_out`` at either rail. ``wakeup_crossings`` at 0 and 70 C, 3.0 and 3.6 V.
+   * - 13
+     - At ss and ff the old sensor's gate reached -0.59 V at a channel change and -0.53 V on TEST
+       entry, because its parks closed 0.6 us after its switches opened.
+     - moderate
+     - The gate park closes in the edge that opens G, with F and S still closed. One delay step
+       later F and S open and a weak source park (a switch and four L = 20 um nMOS, about 1 uA)
+       lets the source down. Park drivers release over about 100 ns and the tester switches close
+       over about 100 ns.
+     - ``mode_changes`` on ``modes``: channel steps, TEST and PD entry and exit, at least -50 mV.
+   * - 14
+     - With PD high and 2 us supply ramps every source rose to 1.3 V and every gate to 1.0 V,
+       because the delay stages powered up in the state that opens the parks. The VCCD fail-safe
+       tripped at 0.43 V at ss.
+     - major
+     - Each delay stage's MIM goes to VDD and a clear input sets its parked state while VCCD is
+       missing. A clamp on every source and gate (``PARK``) is held on by a MIM from the start of a
+       ramp. The VCCD detector compares a 0.25 uA read-mode pull-up with a VCCD-gated nMOS and
+       trips at 0.92 to 1.07 V.
+     - ``supply_sequencing`` on ``sequencing``: both supply orders, 1 us and 1 ms ramps and a VDD
+       dip, every sensor terminal at most 50 mV once VDD passes 1.2 V.
+   * - 15
+     - In the break-before-make gap the force bus rose to VDD, and closing the next switch lifted
+       the parked source to 2.60 V (3.05 V at tt); each step then settled in 20 to 30 us.
+     - minor
+     - While no force switch is closed (FON low) the mirror output is steered into a dump of two
+       diode-connected nMOS near 2 V, so the mirror keeps running and the bus keeps its charge.
+     - ``modes`` prints the settling of each channel step: 15 to 31 us (schematic, all three
+       corners), set by the OTA slewing the gate bus up from VSS.
+   * - 16
+     - At the slow corner and 356.7 krad VO was 117 mV at code 4 and 54.5 mV at code 7, with the
+       buffer drivers out of saturation at code 7 and a loop gain of 45.5 dB.
+     - minor
+     - Not mended in the output stages. The benches now cover codes 0 and 7, so every row shows
+       which codes hold: ``readout``, ``sense``, ``stability`` and ``wakeup`` run codes 0, 4 and 7.
+       At ss, 3.0 V, 70 C, code 7, VO is 36 mV, below the 0.05 V of the output range.
+     - ``readout``, ``sense``, ``stability``, ``wakeup`` at every locked corner;
+       ``wakeup_crossings``.
+   * - 17
+     - The sense error with mismatch at tt, 0 krad, was 3.9 mV at 1 sigma (10 seeds), from the
+       12 um2 OTA input pair and the buffer.
+     - major for accuracy
+     - Larger input pairs and loads: about 3.0 mV over 8 seeds. A stacked OTA load reached 1.37 mV
+       but slowed the wake-up to 63 us with a 2.58 V source peak, so it was not kept. The 1 mV
+       aim is not met.
+     - ``raw_offset`` (stretch) on ``offset``, 30 samples, sigma.
+   * - 18
+     - At ff, 70 C the force current lost 1.2 to 1.6 nA to off sense and force nMOS, parks and
+       tester switches.
+     - minor
+     - Sense nMOS narrowed from 16 to 4 um and the force and TF nMOS lengthened to 1 um: 1.39 nA
+       becomes 0.58 nA (scratch operating point of the readout's blocks at ff, 3.6 V, 70 C). R(S) +
+       R(TS) at ss, 1.7 V rises from 1048 to 1239 ohm, under 1.5 kohm.
+     - ``sense_resistance`` on the extracted mux; the remainder goes into the model's budget.
+   * - 19
+     - ``ctrl`` was a 572-line flat netlist written by a script, so its sizes carried no reasons
+       and its repeated units could drift apart.
+     - minor
+     - A hand-written hierarchical netlist: one level shifter used seven times, one delay stage,
+       one channel timing block used four times, and each gate defined once. The script is gone.
+     - Every macro bench.
+   * - 20
+     - No bench ran trim codes 0 to 3, ``hbm`` repeated its zap network eight times, the benches
+       named the kit by an absolute path, the wake-up stand-in woke on a parameter, and the
+       worst-picks of ``supply``, ``stability`` and ``hbm`` were untested.
+     - minor
+     - Codes 0 and 7 in ``readout``, ``sense`` and ``stability``; one ``zap`` subcircuit; models
+       from the runner through ``$PDK_ROOT``; a stand-in that wakes on PD and one that never powers
+       down, which ``wakeup`` refuses; stand-in tests in both orders and a loop with a known phase
+       margin.
+     - ``make test``.
+   * - 21
+     - ``make mismatch`` recomputed a sigma on its own seeds (2.37 mV against sign-off's 1.87 mV).
+     - minor
+     - ``make mismatch`` runs sign-off's own samples (200).
+     - ``doc/mismatch.rst``.
+   * - 22
+     - Kelvin split lost in layout: the mux had one source net per channel.
+     - major
+     - Separate force (Fk) and sense (Kk) ports on ``kelvin_mux`` and ``readout``, joined only at
+       the sensor's S port in ``alamon.spice`` and in the benches. The Kelvin slip fault is planted
+       on the new ports in ``readout.spice``.
+     - LVS of ``kelvin_mux`` in ``alamon_core``; ``sense_error`` fault.
+   * - 23
+     - First preset scheme: the bias lines were not up when a 2 us preset ended (IBN at 0.11 V
+       against 0.81 V at ss, 3.0 V, 0 C, 2 us after EN), so the replica preset to zero current.
+     - major
+     - PRE is timed by a copy of the buffer's bias current charging a MIM, so it cannot end before
+       the bias is up: 15.3 us at the slow corner, 13.3 us at the fast corner.
+     - ``wakeup_cross`` prints IBN and IBP at the fall of PRE (within 0.02 mV of final).
+   * - 24
+     - First preset scheme: the drivers joined on EN while the OTA sink was still off, so the gate
+       bus peaked at 1.5 to 2.0 V and the source reached VDD.
+     - major
+     - The second stage joins only when EN is high and PRE is low, and EN rises after PRE, so no
+       stage joins before its preset. OUT and VO are held at VSS while PRE is high.
+     - ``wakeup`` from cold starts; ``wakeup_cross`` prints the force bus peak (2.44 V at most).
+   * - 25
+     - First force-bus scheme: cutting the mirror's cascodes in the gap and rejoining them dumped
+       about 2 pF into PC, which jumped 0.7 V, and the force current took 4 us to recover.
+     - minor
+     - The mirror keeps running and its output is steered into a dump. PC now moves 2.6 mV across
+       a gap at the slow corner (scratch run), against an aim of 2 mV.
+     - ``modes`` settling per step.
+   * - 26
+     - With the new ``ctrl`` Newton found no operating point of the readout in ``stability``, and
+       ngspice's 10 us transient fallback ended with PRE still high, so no margin was printed.
+     - major (a locked row unmeasured)
+     - The bench gives Newton the read state of the VCCD flag as a nodeset.
+     - ``stability`` at every corner.
