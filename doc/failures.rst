@@ -130,3 +130,22 @@ The OTA reaches 80 dB only for outputs of 0.4 V and above (43.4 dB at 0.05 V and
 from ``char/ota_gain.sp`` at tt),
 because the output sink leaves saturation near VSS. The sense error stays at 0.15 mV or less, which
 is the figure the gain protects, so the first cut keeps the simple stage.
+
+Open: parked sources below VSS on the extracted core
+----------------------------------------------------
+
+The ``mode_changes`` row held on the schematic with estimated wire loads (-22 to -29 mV), but with
+the extracted ``kelvin_mux``, ``tid_sensors`` and ``pad_pair`` the lowest source falls to -157.7 mV
+at the fast corner and to -147 mV or below at every corner (``signoff run signoff/alamon.toml`` on
+commit e94d463 with ``signoff/pending`` of that commit). It happens at TEST entry while channel 2 is
+read. The tester switches join the force bus, at about 2.4 V, to the tester's force pad, which
+starts discharged behind 100 pF, so the bus falls by about 2 V in the 100 ns that the switches take
+to close. The off channels' sources are held only by their weak 1 uA parks, and the extracted
+capacitance of their off force switches couples them down (S4 -158 mV, S2 and S3 about -70 mV).
+A fix must hold the off channels' sources strongly once they are down, for example by a strong
+park that closes one delay step after the weak one, or close the tester switches over several
+microseconds. Neither has been built yet.
+
+The ``supply_sequencing`` row moved the same way: 91.0 mV at the slow corner on the extracted core
+against 14.4 mV on the schematic, with VCCD first and a 1 us VDD ramp, where the clamps have not
+yet pulled a coupled terminal down when VDD passes 1.2 V.

@@ -5,51 +5,72 @@ chip on SKY130. It reads three thick-oxide pFET dose sensors and one `res_high_p
 at its zero-temperature-coefficient current. A trimmed cascode mirror forces 2.5 uA into the selected
 sensor's source through a Kelvin mux, a two-stage OTA holds that source at VREF = 2.4 V by driving
 the sensor's gate, and a follower buffers the gate voltage to VO. VO therefore equals VREF - VSG, and
-falls by 475 mV as the sensor's threshold moves with dose up to 356.7 krad. The macro draws about
-12 uA at 3.3 V while reading, about 10 nA in power-down at the fast corner, and a production tester reaches every sensor
-through two protected analog test pads. Every circuit is a hand-sized SPICE netlist on the kit's
-g5v0d10v5 devices.
+falls by 475 mV as the sensor's threshold moves with dose up to 356.7 krad. The macro draws 12.4 uA
+at 3.3 V while reading and 10.8 nA in power-down at the fast corner, and a production tester reaches
+every sensor through two protected analog test pads. Every circuit is a hand-sized SPICE netlist on
+the kit's g5v0d10v5 devices. The Kelvin mux, the sensors and the pad pair are drawn in Magic, and
+every macro bench simulates them from their extracted netlists.
 
 ```
- IREF ->[mirror + trim]--force bus--+--[F1..F4]--> sensor sources, R4 top    (tid_sensors)
-          | bias, I_F copy           |                        |
+ IREF ->[mirror + trim]--force bus--+--[F1..F4]--F1..F4--+--> sensor sources, R4 top   (tid_sensors)
+          | bias, I_F copy, dump     |                   |
           v                          +--[TF]--[pad_pair]-- ATB_FORCE
- VREF ->(+)[ota](-)<--sense bus------+--[S1..S4]<-- the same source nodes (Kelvin)
+ VREF ->(+)[ota](-)<--sense bus------+--[S1..S4]--K1..K4--+   (force and sense meet at the sensor)
             |                        +--[TS]--[pad_pair]-- ATB_SENSE
-            +--gate bus--[G1..G4]--> sensor gates, R4 bottom; parks to VSS
+            +--gate bus--[G1..G4]--> sensor gates, R4 bottom; parks and clamps to VSS
             +--[buffer]--> VO
- SEL[1:0] PD TEST TRIM[2:0] (VCCD) -> [ctrl: level shifters, decoder, break-before-make]
+ SEL[1:0] PD TEST TRIM[2:0] (VCCD) -> [ctrl: level shifters, VCCD fail-safe, channel timing, preset]
 ```
+
+At wake-up the OTA and the buffer start from a preset: for 13 to 16 us after PD falls each second
+stage stays cut from its supply while a replica of its output device sets the first stage's output
+to its balanced level. A channel change opens the old channel's gate switch and parks its gate in
+one edge, lets its source down through a weak park one delay step later, and only then connects
+the new channel. The mirror's output goes to a dump while no force switch is closed.
+
+| drawn block | picture |
+|---|---|
+| `tid_sensors` (6671 um2) | ![tid_sensors](doc/img/tid_sensors.png) |
+| `kelvin_mux` (14980 um2) | ![kelvin_mux](doc/img/kelvin_mux.png) |
+| `pad_pair` (42460 um2) | ![pad_pair](doc/img/pad_pair.png) |
 
 ## Results
 
-Every figure below is from the `signoff run signoff/alamon.toml` of `.ci/run` on a clean clone (report
-`build/signoff/alamon/report.json`, verdict SIGNOFF OPEN),
-on the schematic with estimated wire loads; nothing is extracted from a layout yet, and there is no
-model yet. Where a row runs at three corners, the worst corner is named.
+Every figure below is from one `signoff run` of each configuration on the tree of commit e94d463
+(reports `build/signoff/alamon/report.json` and `build/signoff/alamon_core/report.json`). In
+`alamon` the three drawn blocks are extracted (capacitance only) and the mirror, OTA, buffer and
+`ctrl` are schematics; there is no model yet. Where a row runs at three corners, the worst corner is
+named. `alamon_core` ended SIGNOFF PASS; `alamon` ended with the failed rows listed below, which
+now stand in `signoff/pending`.
 
-| row | figure | limit | result | worst corner | bench | source |
+| row | figure | limit | result | worst corner | bench | netlist |
 |---|---|---|---|---|---|---|
-| function_typical | `readout.dose_error_mv` | at most 2 mV | 0.055 mV | tt | `benches/readout.sp` | schematic |
-| function_corners | `readout.dose_error_mv` | at most 2 mV | 0.130 mV | slow | `benches/readout.sp` | schematic |
-| sense_error | `sense.error_mv` | at most 2 mV | 0.161 mV | slow | `benches/sense.sp` | schematic |
-| atb_error | `testmode.atb_error_mv` | at most 1 mV | 0.284 mV | slow | `benches/testmode.sp` | schematic |
-| channel_spread | `mismatch.spread_mv` | 1 sigma at most 3 mV | 1.87 mV over 30 samples | tt | `benches/mismatch.sp` | schematic |
-| wakeup | `wakeup.settle_us` | at most 100 us | 92.3 us | slow | `benches/wakeup.sp` | schematic |
-| loop_phase_margin | `stability.loop_pm_deg` | at least 50 deg | 69.2 deg | fast | `benches/stability.sp` | schematic |
-| buffer_phase_margin | `stability.buffer_pm_deg` | at least 50 deg | 69.8 deg | fast | `benches/stability.sp` | schematic |
-| active_current | `supply.active_ua` | at most 16 uA | 12.1 uA | tt | `benches/supply.sp` | schematic |
-| pd_current | `supply.pd_na` | at most 100 nA | 10.2 nA | fast | `benches/supply.sp` | schematic |
-| esd_hbm (stretch) | `hbm.internal_peak_v` | at most 5.5 V | 4.80 V | slow | `benches/hbm.sp` | schematic |
+| function_typical | `readout.dose_error_mv` | at most 2 mV | 0.057 mV | tt | `benches/readout.sp` | extracted core |
+| function_corners | `readout.dose_error_mv` | at most 2 mV | 0.185 mV | slow | `benches/readout.sp` | extracted core |
+| sense_error | `sense.error_mv` | at most 2 mV | 0.185 mV | slow | `benches/sense.sp` | extracted core |
+| atb_error | `testmode.atb_error_mv` | at most 1 mV | 0.293 mV | slow | `benches/testmode.sp` | extracted core |
+| channel_spread | `mismatch.spread_mv` | 1 sigma at most 3 mV | 2.33 mV over 30 samples | tt | `benches/mismatch.sp` | extracted core |
+| wakeup | `wakeup.settle_us` | at most 100 us | 41.5 us | slow | `benches/wakeup.sp` | extracted core |
+| loop_phase_margin | `stability.loop_pm_deg` | at least 50 deg | 63.4 deg | tt | `benches/stability.sp` | extracted core |
+| buffer_phase_margin | `stability.buffer_pm_deg` | at least 50 deg | 53.1 deg | fast | `benches/stability.sp` | extracted core |
+| active_current | `supply.active_ua` | at most 16 uA | 12.4 uA | tt | `benches/supply.sp` | extracted core |
+| pd_current | `supply.pd_na` | at most 100 nA | 10.8 nA | fast | `benches/supply.sp` | extracted core |
+| esd_hbm (stretch) | `hbm.internal_peak_v` | at most 5.5 V | 4.87 V | slow | `benches/hbm.sp` | extracted pad pair |
+| wakeup_crossings (project) | `wakeup_cross.settle_us` | at most 100 us | 83.3 us | slow, 70 C, 3.6 V | `benches/wakeup_cross.sp` | extracted core |
+| mode_changes (project) | `modes.lowest_mv` | at least -50 mV | **-157.7 mV, unmet** | fast | `benches/modes.sp` | extracted core |
+| supply_sequencing (project) | `sequencing.peak_mv` | at most 50 mV | **91.0 mV, unmet** | slow | `benches/sequencing.sp` | extracted core |
+| raw_offset (project, stretch) | `offset.error_mv` | 1 sigma at most 1 mV | **2.00 mV, unmet** | tt | `benches/offset.sp` | extracted core |
+| sensor_vsg (core) | `core_sensor.vsg_v` | at most 1.85 V | 1.801 V | slow | `benches/core_sensor.sp` | extracted |
+| sense_resistance (core) | `core_mux.sense_ohm` | at most 1500 ohm | 1231 ohm | slow | `benches/core_mux.sp` | extracted |
+| pad_hbm_peak (core) | `core_pads.internal_peak_v` | at most 5.5 V | 4.88 V | slow | `benches/core_pads.sp` | extracted |
 | noise (stretch) | `model.noise_uvrms` | at most 100 uVrms | not built | | | model |
 | model_agreement | `model.vo_error_mv` | at most 2 mV | not built | | | model |
 | sequencer rows | `seq_bench`, `seq_reset`, `seq_flow` | 0 failures, 0 unknowns, 0 violations, slack 0 ns or more | not built | | | |
 
-At tt `make typical` prints VO(0) - VO(356.7 krad) of +475.05 mV on each sensor, against +475.1 mV
-for the bench's dose law. The planted Kelvin slip (`tests/faults/kelvin_slip.patch`) raises the
-sense error to 3.58 mV at the fast corner, and `signoff run` counts it caught. `make mismatch`,
-which draws its own seeds 1 to 30, gives a channel spread of 2.37 mV (1 sigma, schematic), also under
-the 3 mV limit; sign-off draws other seeds.
+The drawn core has zero DRC errors and an LVS match on all three blocks. The planted Kelvin slip
+(`tests/faults/kelvin_slip.patch`) and the planted park-drain slip in the mux layout
+(`tests/faults/park_drain.patch`) are both caught. The crossings of supply, temperature and passives
+are recorded in `doc/crossings.rst`.
 
 ## Set-up
 
@@ -68,9 +89,10 @@ VO of each. ngspice 45 and the SKY130 kit under `$PDK_ROOT` must be installed, a
 |---|---|
 | `make typical` | the `readout` bench at tt, VO of every channel at every dose |
 | `make corner CORNER=ss VDD=3.0 TEMP=0` | the same at one corner (tt, ss, ff, sf or fs); an unknown corner stops with an error |
-| `make mismatch` | 30 fixed-seed mismatch samples of the channel spread at tt |
+| `make mismatch` | sign-off's own 200 mismatch samples of the channel spread at tt (`SAMPLES=N` for another count) |
 | `make testmode` | the tester's force current into ATB_FORCE, ATB_SENSE against the sensed source |
 | `make sensor` | the sensor characterisation sweep and the check-resistor crossings |
+| `make crossings` | each block's shortest bench at the eight crossings of supply, temperature and passives |
 | `make test` | the project's tests (`pytest`) |
 | `make signoff` | `signoff run signoff/alamon.toml` |
 | `make layout` | draws `tid_sensors`, `pad_pair` and `kelvin_mux` into `build/layout/` from the Magic scripts in `layout/` |
@@ -100,7 +122,9 @@ as in its schematic, because the kit's sub-nanohm diode resistance slowed its HB
 
 | file | content |
 |---|---|
-| `doc/design_review.rst` | the review of the plan, each failing case with its fix and covering bench |
+| `doc/design_review.rst` | the reviews of the architecture and of the first macro, each failing case with its fix and covering bench |
+| `doc/crossings.rst` | every block's shortest bench at the crossings of the ranges |
+| `doc/mismatch.rst` | the channel spread over 200 of sign-off's mismatch samples |
 | `doc/sensor.rst` | the sensor geometry, its ZTC point at each corner, the force current and R4 |
 | `doc/sequencer.rst` | the timing that the self-test sequencer must keep |
 | `doc/failures.rst` | design failures met so far, with cause and fix |
