@@ -130,7 +130,9 @@ scratch run where none was kept).
        output device presets ``first_out`` to the level at which the stage carries its own bias.
        The second stage joins only when EN is high and PRE is low.
      - ``wakeup``: codes 0, 4 and 7, every channel, 0 and 356.7 krad, from cold starts with
-       ``first_out`` at either rail. ``wakeup_crossings`` at 0 and 70 C, 3.0 and 3.6 V.
+       ``first_out`` at either rail (41.5 us at the slow corner, extracted core).
+       ``wakeup_crossings`` at 0 and 70 C, 3.0 and 3.6 V (83.3 us at the slow corner, 70 C,
+       3.6 V, above the 60 us aim).
    * - 13
      - At ss and ff the old sensor's gate reached -0.59 V at a channel change and -0.53 V on TEST
        entry, because its parks closed 0.6 us after its switches opened.

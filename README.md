@@ -70,7 +70,8 @@ now stand in `signoff/pending`.
 The drawn core has zero DRC errors and an LVS match on all three blocks. The planted Kelvin slip
 (`tests/faults/kelvin_slip.patch`) and the planted park-drain slip in the mux layout
 (`tests/faults/park_drain.patch`) are both caught. The crossings of supply, temperature and passives
-are recorded in `doc/crossings.rst`.
+are recorded in `doc/crossings.rst`. `make mismatch` gives a channel spread of 2.17 mV at 1 sigma over 200
+of sign-off's samples (95 % interval 1.97 to 2.40 mV, extracted core, `doc/mismatch.rst`).
 
 ## Set-up
 
