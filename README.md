@@ -111,7 +111,11 @@ whose last line is SIGNOFF PASS is signed off. Today's verdict is SIGNOFF OPEN: 
 listed in `signoff/pending` are not met or not built yet, among them the behavioural model and the
 sequencer and its flow. CI (`.ci/run`) installs the Python packages, runs the sensor characterisation
 and `make test`, draws the core (`make layout`), runs `signoff run` on each configuration in
-`signoff/` and prints `signoff/pending`.
+`signoff/` and prints `signoff/pending`. On a clean clone on this 8-core machine the whole of `.ci/run` took
+2654 s (44 min), with a 200-sample `make mismatch` running beside it; `signoff run
+signoff/alamon.toml` alone took 1989 s of that, and its fault run 488 s. That is over the 30 minutes
+that CI aims at, and the wake-up and stability benches (several minutes a corner each) are the
+longest runs.
 
 The Kelvin mux, the sensors and the pad pair are drawn by the Magic scripts in `layout/` and signed
 off in `signoff/alamon_core.toml` (DRC, LVS, capacitance extraction and one row on each block alone).
