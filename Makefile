@@ -7,7 +7,7 @@ SAMPLES ?= 200
 
 corner_args = --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
 
-.PHONY: typical corner mismatch testmode sensor crossings test signoff layout extract plot clean
+.PHONY: typical corner mismatch testmode sensor crossings seq flow test signoff layout extract plot clean
 
 typical:
 	$(PYTHON) scripts/run_bench.py benches/readout.sp --corner tt
@@ -28,6 +28,13 @@ sensor:
 
 crossings:
 	$(PYTHON) scripts/crossings.py
+
+seq:
+	scripts/seq_sim.sh seq_bench
+	scripts/seq_sim.sh seq_reset
+
+flow:
+	flow/run.sh
 
 test:
 	$(PYTHON) -m pytest -q tests
