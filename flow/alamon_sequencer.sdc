@@ -4,7 +4,8 @@ current_design alamon_sequencer
 # 10 MHz, the fastest clock of the sequencer
 set clock_period 100.0
 create_clock -name clk -period $clock_period [get_ports clk]
-set_clock_uncertainty 0.5 [get_clocks clk]
+set_clock_uncertainty -setup 0.5 [get_clocks clk]
+set_clock_uncertainty -hold 0.1 [get_clocks clk]
 
 # drive and load the ports
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
