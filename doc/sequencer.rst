@@ -1,31 +1,166 @@
 Self-test sequencer
 ===================
 
-The sequencer is not built yet. This page fixes the timing that its design must keep, so that the
-logic bench, the flow and the mixed-signal run can be written against it.
+The sequencer wakes the macro, reads each of its four channels in turn and then raises ``done``. It
+is synchronous logic in sky130hd cells on VCCD, written in SystemVerilog
+(``rtl/alamon_sequencer.sv``), and it runs from a clock of 1 to 10 MHz. Its outputs drive the PD,
+TEST and SEL pins of ``ctrl``.
 
-The sequencer runs on VCCD from a clock of 1 to 10 MHz. It lowers PD, then steps SEL through 00,
-01, 10 and 11, and holds each channel for a dwell of 2048 clock cycles. That is 204.8 us at 10 MHz
-and 2.048 ms at 1 MHz, so every dwell is at least twice the 100 us wake-up limit of the
-specification at the fastest clock.
+.. list-table:: Ports
+   :header-rows: 1
 
-VO of a channel is valid in the last quarter of its dwell, and you should sample it there. The
-first dwell includes the wake-up from power-down, and every later one includes the channel change,
-so VO is not valid earlier in a dwell.
+   * - Port
+     - Direction
+     - Function
+   * - ``clk``
+     - in
+     - clock, 1 to 10 MHz
+   * - ``rst_n``
+     - in
+     - reset, active low, asserted asynchronously
+   * - ``pd``
+     - out
+     - power-down of the macro, high in reset
+   * - ``test``
+     - out
+     - test mode, always low
+   * - ``sel[1:0]``
+     - out
+     - channel: 00, 01 and 10 are sensors 1 to 3, 11 is the check resistor
+   * - ``vo_valid``
+     - out
+     - high while VO of the selected channel is settled and can be sampled
+   * - ``done``
+     - out
+     - high once all four channels have been read
 
-When ``done`` rises, the sequencer keeps PD low and SEL at 11, so the check channel stays
-connected and its VO stays valid until the sequencer is reset. TEST stays low throughout.
+Operation
+---------
 
-.. list-table::
+PD falls on the third rising clock edge after ``rst_n`` rises. SEL then stays at 00 for a dwell of
+exactly 2048 clock cycles, counted from the edge that lowers PD, and steps to 01, 10 and 11 with the
+same dwell. ``vo_valid`` is high in the last 512 cycles of each dwell, and you should sample VO only
+then. The first dwell contains the wake-up from power-down and every later one a channel change, so
+VO is not valid earlier in a dwell.
+
+The edge that ends the fourth dwell raises ``done``. From then on the sequencer holds PD low, TEST
+low, SEL at 11 and ``vo_valid`` high, so the check channel stays connected and its VO stays valid
+until the next reset.
+
+.. list-table:: Timing
    :header-rows: 1
 
    * - Quantity
+     - 10 MHz
+     - 1 MHz
+   * - Dwell per channel (2048 cycles)
+     - 204.8 us
+     - 2.048 ms
+   * - ``vo_valid`` rises after the start of a dwell (1536 cycles)
+     - 153.6 us
+     - 1.536 ms
+   * - Release of ``rst_n`` to ``done`` (3 + 4 x 2048 cycles)
+     - about 819.5 us
+     - about 8.195 ms
+
+At 10 MHz VO gets 153.6 us to settle in every dwell, against the specification's wake-up limit of
+100 us.
+
+Reset
+-----
+
+Asserting ``rst_n`` puts every output in its reset state at once, with no clock edge needed: PD
+high, SEL 00, TEST, ``vo_valid`` and ``done`` low. Its release passes a two-stage synchroniser, so
+you can release it at any time relative to the clock, and the sequence then starts again from the
+top. A reset after ``done`` clears ``done``.
+
+Verification
+------------
+
+``make seq`` runs the testbench and the reset test in Icarus. Sign-off runs them as the command
+benches ``seq_bench`` and ``seq_reset``, and ``make flow`` (the bench ``seq_flow``) takes the RTL
+through the stock OpenROAD flow.
+
+The testbench (``benches/seq_bench.sv``) drives the RTL into a behavioural model of the macro
+(``benches/alamon_model.sv``). The model's VO reaches the selected channel's level a fixed time
+after PD falls and a fixed time after every channel change. Both times are 100 us, the
+specification's wake-up limit, because the specification sets no separate limit for a channel
+change. The bench counts a failure if either is given shorter. It runs the whole sequence at 10 MHz
+from power-up, again at 10 MHz with a reset in the dwell of channel 1, and at 1 MHz. In every run it
+checks the cycle on which PD falls, each dwell's length, the SEL order, ``vo_valid`` in every cycle,
+a settled VO of the right channel in every cycle with ``vo_valid`` high, the outputs at ``done`` and
+for more than one further dwell after it, and the outputs 1 ns after each asynchronous assertion of
+reset. It prints ``failures = N`` at its end.
+
+The reset test (``benches/seq_reset.sv``) holds reset from time 0 with the clock running at 10 MHz,
+releases it between clock edges, asserts and releases it again mid-sequence and runs on to ``done``.
+It samples every output 1 ps after each clock edge and at every output change from 1 ps after time
+0, prints ``unknown_outputs = N`` and exits with an error on any X or Z.
+
+``tests/test_logic_benches.py`` checks that both benches count what they should: a model that
+settles after 160 us, 153.7 us or 50 us gives the failure count worked out by hand, a first dwell
+one cycle short gives 8 failures, an output held at Z is unknown in every sample, and a missing or
+broken RTL file stops both benches without a figure.
+
+Flow
+----
+
+``flow/run.sh`` runs the stock OpenROAD flow on sky130hd with ``flow/config.mk`` and
+``flow/alamon_sequencer.sdc`` in ``build/flow``, then the kit's KLayout DRC deck. The clock is
+10 MHz, the fastest of the range, with a 5% derate on every cell and wire. The flow repairs timing at
+two kit corners that bound VCCD of 1.6 to 1.95 V and 0 to 70 C: ss at 1.60 V and 100 C, and ff at
+1.95 V and -40 C. ``flow/corner_slack.tcl`` then times the routed design with its extracted
+parasitics at each corner alone, and at ss -40 C and ff 100 C as well, because at 1.6 V the block's
+setup slack came out lower cold than hot. ``violations`` adds the detailed router's final count,
+antenna violations, the KLayout DRC count and the slew, capacitance and fanout violations over all
+four corners. A missing or unreadable report stops the script without a figure.
+
+Results
+-------
+
+.. list-table:: ``signoff sim signoff/alamon.toml seq_bench``, ``seq_reset`` and ``seq_flow`` on the tree of commit 43b5dee
+   :header-rows: 1
+
+   * - Figure
      - Value
-   * - Clock frequency
-     - 1 to 10 MHz
-   * - Dwell per channel
-     - 2048 cycles, at least 204.8 us
-   * - VO valid
-     - last 512 cycles of each dwell
-   * - Pins at ``done``
-     - PD = 0, TEST = 0, SEL = 11, check channel read
+     - Made from
+   * - ``seq_bench.failures``
+     - 0
+     - RTL in Icarus
+   * - ``seq_reset.unknown_outputs``
+     - 0 of 17848 samples
+     - RTL in Icarus
+   * - ``seq_flow.violations``
+     - 0
+     - routed layout
+   * - ``seq_flow.setup_slack_ns``
+     - 76.858 ns (ss, 1.60 V, -40 C)
+     - routed layout, extracted parasitics
+   * - ``seq_flow.hold_slack_ns``
+     - 0.113 ns (ff, 1.95 V, -40 C)
+     - routed layout, extracted parasitics
+
+.. list-table:: Worst slack of each corner in the same ``seq_flow`` run (ns)
+   :header-rows: 1
+
+   * - Corner
+     - Setup
+     - Hold
+   * - ss, 1.60 V, 100 C
+     - 77.146
+     - 0.596
+   * - ss, 1.60 V, -40 C
+     - 76.858
+     - 0.617
+   * - ff, 1.95 V, -40 C
+     - 78.757
+     - 0.113
+   * - ff, 1.95 V, 100 C
+     - 78.750
+     - 0.126
+
+The routed block has 913 um2 of cells on a 60 um square core: 52 from synthesis, the port buffers,
+the clock tree and one hold buffer. The flow took 1 min 50 s of wall time on two threads. The
+planted fault ``tests/faults/dwell_short.patch`` enables the dwell counter on the released reset
+instead of on PD low, which shortens the first dwell by one cycle. The testbench then gave
+``failures = 8`` (RTL in Icarus, the same tree with the patch applied).
