@@ -9,7 +9,7 @@ module seq_bench #(
   localparam real WAKE_LIMIT_US = 100.0;
   localparam int DWELL = 2048;
   localparam int VALID = 512;
-  localparam int WAKE_EDGE = 3;
+  localparam int WAKE_EDGE = 18;
   localparam real TOLERANCE_V = 1e-3;
   localparam int SHOWN = 20;
 

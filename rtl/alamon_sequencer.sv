@@ -2,7 +2,8 @@
 `timescale 1ns / 1ps
 
 module alamon_sequencer #(
-    parameter int DWELL_BITS = 11
+    parameter int DWELL_BITS = 11,
+    parameter int HOLD_CYCLES = 16
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -15,7 +16,9 @@ module alamon_sequencer #(
 
   logic [1:0] release_sync;
   logic run_n;
-  logic [DWELL_BITS-1:0] count;
+  logic [DWELL_BITS-1:0] count, count_next;
+  logic [1:0] sel_next;
+  logic pd_next, done_next;
 
   // assert reset at once, release it on the clock
   always_ff @(posedge clk or negedge rst_n) begin
@@ -24,27 +27,43 @@ module alamon_sequencer #(
   end
   assign run_n = release_sync[1];
 
-  // wake, then dwell on channels 1 to 4 in turn
-  always_ff @(posedge clk or negedge run_n) begin
-    if (!run_n) begin
-      pd    <= 1'b1;
-      sel   <= 2'b00;
-      count <= '0;
-      done  <= 1'b0;
-    end else if (!done) begin
-      pd <= 1'b0;
-      if (!pd) begin
-        count <= count + 1'b1;
-        if (&count) begin
-          if (&sel) done <= 1'b1;
-          else sel <= sel + 1'b1;
-        end
+  // hold power-down for a few cycles, then dwell on channels 1 to 4 in turn
+  // A reset in the middle of a run would otherwise give the parks a single cycle of power-down.
+  always_comb begin
+    pd_next    = pd;
+    sel_next   = sel;
+    done_next  = done;
+    count_next = count + 1'b1;
+    if (done) begin
+      count_next = count;
+    end else if (pd) begin
+      if (count == DWELL_BITS'(HOLD_CYCLES - 1)) begin
+        pd_next    = 1'b0;
+        count_next = '0;
       end
+    end else if (&count) begin
+      if (&sel) done_next = 1'b1;
+      else sel_next = sel + 1'b1;
     end
   end
 
   // VO is settled in the last quarter of a dwell, and stays so once done
-  assign vo_valid = done | (~pd & (&count[DWELL_BITS-1 -: 2]));
+  always_ff @(posedge clk or negedge run_n) begin
+    if (!run_n) begin
+      pd       <= 1'b1;
+      sel      <= 2'b00;
+      count    <= '0;
+      done     <= 1'b0;
+      vo_valid <= 1'b0;
+    end else begin
+      pd       <= pd_next;
+      sel      <= sel_next;
+      count    <= count_next;
+      done     <= done_next;
+      vo_valid <= done_next | (~pd_next & (&count_next[DWELL_BITS-1 -: 2]));
+    end
+  end
+
   assign test = 1'b0;
 
 endmodule

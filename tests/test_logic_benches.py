@@ -51,7 +51,7 @@ def test_bench_counts_the_cycles_read_before_vo_settles(tmp_path, wake_us, step_
 
 
 def test_bench_counts_a_first_dwell_one_cycle_short(tmp_path):
-    rtl = edited_rtl(tmp_path, "      if (!pd) begin", "      if (run_n) begin")
+    rtl = edited_rtl(tmp_path, "        count_next = '0;\n", "        count_next = DWELL_BITS'(1);\n")
     result = run(tmp_path, "seq_bench", rtl=rtl)
     assert result.returncode == 0, result.stdout + result.stderr
     # the dwell's length and the early VO_VALID, in each of four first dwells
@@ -82,7 +82,7 @@ def test_reset_test_counts_every_sample_of_a_floating_output(tmp_path):
 
 
 def test_reset_test_fails_on_a_register_without_reset(tmp_path):
-    rtl = edited_rtl(tmp_path, "      done  <= 1'b0;\n", "")
+    rtl = edited_rtl(tmp_path, "      done     <= 1'b0;\n", "")
     result = run(tmp_path, "seq_reset", rtl=rtl)
     assert result.returncode != 0
     assert figure(result, "unknown_outputs") > 0
