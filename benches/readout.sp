@@ -15,6 +15,7 @@ v_trim2 trim2_source 0 pwl(0 0 2u {trim2*vccd})
 v_trim1 trim1_source 0 pwl(0 0 2u {trim1*vccd})
 v_trim0 trim0_source 0 pwl(0 0 2u {trim0*vccd})
 
+.csparam vccd_level={vccd}
 .option method=gear
 .save v(vo)
 .control
@@ -24,28 +25,33 @@ set num_threads=1
 let vo_read = vector(28)
 set run = 0
 foreach code 4 0 7
+  let trim2_level = 0
+  let trim1_level = 0
+  let trim0_level = 0
   if $code = 4
-    alterparam trim2 = 1
-    alterparam trim1 = 0
-    alterparam trim0 = 0
+    let trim2_level = vccd_level
     set doses = ( 0 118.9 356.7 )
   end
   if $code = 0
-    alterparam trim2 = 0
-    alterparam trim1 = 0
-    alterparam trim0 = 0
     set doses = ( 0 356.7 )
   end
   if $code = 7
-    alterparam trim2 = 1
-    alterparam trim1 = 1
-    alterparam trim0 = 1
+    let trim2_level = vccd_level
+    let trim1_level = vccd_level
+    let trim0_level = vccd_level
     set doses = ( 0 356.7 )
   end
+
+  * alter the sources rather than the parameters, so the netlist is parsed once
+  alter @v_trim2[pwl] = [ 0 0 2u $&trim2_level ]
+  alter @v_trim1[pwl] = [ 0 0 2u $&trim1_level ]
+  alter @v_trim0[pwl] = [ 0 0 2u $&trim0_level ]
   foreach krad $doses
-    alterparam dose = $krad
-    reset
-    tran 0.2u 610u uic
+    let shift = 0.5*(1 - exp(-$krad/118.9))
+    alter @v.xsensors.vdose1[dc] = $&shift
+    alter @v.xsensors.vdose2[dc] = $&shift
+    alter @v.xsensors.vdose3[dc] = $&shift
+    tran 0.2u 610u 0 5u uic
     meas tran vo_ch1 avg v(vo) from=150u to=159u
     meas tran vo_ch2 avg v(vo) from=300u to=309u
     meas tran vo_ch3 avg v(vo) from=450u to=459u

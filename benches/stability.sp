@@ -42,6 +42,7 @@ iprobe 0 gate dc 0 ac {iinj}
 vprobe_buffer feedback vo dc 0 ac {buffer_vinj}
 iprobe_buffer 0 feedback dc 0 ac {buffer_iinj}
 
+.csparam vccd_level={vccd}
 .control
 set num_threads=1
 
@@ -54,39 +55,41 @@ set case = 0
 foreach krad 0 356.7
   foreach code 0 4 7
     foreach channel 1 2 3 4
-      alterparam dose = $krad
-      alterparam trim2 = 0
-      alterparam trim1 = 0
-      alterparam trim0 = 0
+      let shift = 0.5*(1 - exp(-$krad/118.9))
+      alter @v.xsensors.vdose1[dc] = $&shift
+      alter @v.xsensors.vdose2[dc] = $&shift
+      alter @v.xsensors.vdose3[dc] = $&shift
+      alter v_trim2 dc = 0
+      alter v_trim1 dc = 0
+      alter v_trim0 dc = 0
       if $code = 4
-        alterparam trim2 = 1
+        alter v_trim2 dc = $&vccd_level
       end
       if $code = 7
-        alterparam trim2 = 1
-        alterparam trim1 = 1
-        alterparam trim0 = 1
+        alter v_trim2 dc = $&vccd_level
+        alter v_trim1 dc = $&vccd_level
+        alter v_trim0 dc = $&vccd_level
       end
       if $channel = 1
-        alterparam sel1 = 0
-        alterparam sel0 = 0
+        alter v_sel1 dc = 0
+        alter v_sel0 dc = 0
       end
       if $channel = 2
-        alterparam sel1 = 0
-        alterparam sel0 = 1
+        alter v_sel1 dc = 0
+        alter v_sel0 dc = $&vccd_level
       end
       if $channel = 3
-        alterparam sel1 = 1
-        alterparam sel0 = 0
+        alter v_sel1 dc = $&vccd_level
+        alter v_sel0 dc = 0
       end
       if $channel = 4
-        alterparam sel1 = 1
-        alterparam sel0 = 1
+        alter v_sel1 dc = $&vccd_level
+        alter v_sel0 dc = $&vccd_level
       end
 
       * voltage injection, after checking that the loop holds the source
-      alterparam vinj = 1
-      alterparam iinj = 0
-      reset
+      alter @vprobe[acmag] = 1
+      alter @iprobe[acmag] = 0
       optran 0 0 0 500n 60u 0
       op
       let held = abs(v(sense) - v(vref))
@@ -99,9 +102,8 @@ foreach krad 0 356.7
       set voltage_plot = $curplot
 
       * current injection
-      alterparam vinj = 0
-      alterparam iinj = 1
-      reset
+      alter @vprobe[acmag] = 0
+      alter @iprobe[acmag] = 1
       optran 0 0 0 500n 60u 0
       ac dec 20 10 10meg
       let current_ratio = i(vprobe)/(1 - i(vprobe))
@@ -127,24 +129,26 @@ foreach krad 0 356.7
 end
 
 * buffer loop on sensor 1 at both doses and on the check channel
-alterparam trim2 = 1
-alterparam trim1 = 0
-alterparam trim0 = 0
-alterparam vinj = 0
-alterparam iinj = 0
+alter v_trim2 dc = $&vccd_level
+alter v_trim1 dc = 0
+alter v_trim0 dc = 0
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 0
 set case = 0
 foreach krad 0 356.7 0
-  alterparam dose = $krad
+  let shift = 0.5*(1 - exp(-$krad/118.9))
+  alter @v.xsensors.vdose1[dc] = $&shift
+  alter @v.xsensors.vdose2[dc] = $&shift
+  alter @v.xsensors.vdose3[dc] = $&shift
   if $case = 2
-    alterparam sel1 = 1
-    alterparam sel0 = 1
+    alter v_sel1 dc = $&vccd_level
+    alter v_sel0 dc = $&vccd_level
   else
-    alterparam sel1 = 0
-    alterparam sel0 = 0
+    alter v_sel1 dc = 0
+    alter v_sel0 dc = 0
   end
-  alterparam buffer_vinj = 1
-  alterparam buffer_iinj = 0
-  reset
+  alter @vprobe_buffer[acmag] = 1
+  alter @iprobe_buffer[acmag] = 0
   optran 0 0 0 500n 60u 0
   op
   let held = abs(v(sense) - v(vref))
@@ -155,9 +159,8 @@ foreach krad 0 356.7 0
   ac dec 20 10 10meg
   let voltage_ratio = -v(vo)/v(feedback)
   set voltage_plot = $curplot
-  alterparam buffer_vinj = 0
-  alterparam buffer_iinj = 1
-  reset
+  alter @vprobe_buffer[acmag] = 0
+  alter @iprobe_buffer[acmag] = 1
   optran 0 0 0 500n 60u 0
   ac dec 20 10 10meg
   let current_ratio = i(vprobe_buffer)/(1 - i(vprobe_buffer))

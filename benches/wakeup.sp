@@ -40,6 +40,8 @@ v_steps steps 0 pwl(0 0 1.009m 0 1.010m 0 1.012m 1m 1.014m 0 1.016m 1m 1.018m 0 
 + 1.134m 0 1.136m 1m 1.138m 0 1.140m 1m)
 r_steps steps 0 1meg
 
+.csparam vccd_level={vccd}
+.csparam vdd_level={vdd}
 .option method=gear
 .save v(vo) v(s1) v(s2) v(s3) v(s4)
 .control
@@ -47,43 +49,51 @@ set num_threads=1
 let settle = 0*vector(24)
 let source_peak = 0*vector(24)
 set run = 0
+* alter the sources rather than the parameters, so the netlist is parsed once
 foreach code 0 4 7
-  alterparam trim2 = 0
-  alterparam trim1 = 0
-  alterparam trim0 = 0
+  let trim2_level = 0
+  let trim1_level = 0
+  let trim0_level = 0
   if $code = 4
-    alterparam trim2 = 1
+    let trim2_level = vccd_level
   end
   if $code = 7
-    alterparam trim2 = 1
-    alterparam trim1 = 1
-    alterparam trim0 = 1
+    let trim2_level = vccd_level
+    let trim1_level = vccd_level
+    let trim0_level = vccd_level
   end
+  alter @v_trim2[pwl] = [ 0 0 2u $&trim2_level ]
+  alter @v_trim1[pwl] = [ 0 0 2u $&trim1_level ]
+  alter @v_trim0[pwl] = [ 0 0 2u $&trim0_level ]
 
   * the OTA from VDD and the buffer from VSS at codes 0 and 7, the other way round at code 4
   if $code = 4
-    alterparam ota_cold = 0
-    alterparam buffer_cold = 1
+    alter v_ota_cold dc = 0
+    alter v_buffer_cold dc = $&vdd_level
   else
-    alterparam ota_cold = 1
-    alterparam buffer_cold = 0
+    alter v_ota_cold dc = $&vdd_level
+    alter v_buffer_cold dc = 0
   end
   foreach krad 0 356.7
-    alterparam dose = $krad
+    let shift = 0.5*(1 - exp(-$krad/118.9))
+    alter @v.xsensors.vdose1[dc] = $&shift
+    alter @v.xsensors.vdose2[dc] = $&shift
+    alter @v.xsensors.vdose3[dc] = $&shift
     foreach channel 1 2 3 4
-      alterparam sel1 = 0
-      alterparam sel0 = 0
+      let sel1_level = 0
+      let sel0_level = 0
       if $channel = 2
-        alterparam sel0 = 1
+        let sel0_level = vccd_level
       end
       if $channel = 3
-        alterparam sel1 = 1
+        let sel1_level = vccd_level
       end
       if $channel = 4
-        alterparam sel1 = 1
-        alterparam sel0 = 1
+        let sel1_level = vccd_level
+        let sel0_level = vccd_level
       end
-      reset
+      alter @v_sel1[pwl] = [ 0 0 2u $&sel1_level ]
+      alter @v_sel0[pwl] = [ 0 0 2u $&sel0_level ]
       tran 10u 1.14m uic
       let index = vector(length(time))
 

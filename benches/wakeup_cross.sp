@@ -40,6 +40,7 @@ v_steps steps 0 pwl(0 0 1.009m 0 1.010m 0 1.012m 1m 1.014m 0 1.016m 1m 1.018m 0 
 + 1.134m 0 1.136m 1m 1.138m 0 1.140m 1m)
 r_steps steps 0 1meg
 
+.csparam vdd_level={vdd}
 .option method=gear
 .save v(vo) v(s1) v(xdut.force) v(xdut.gate) v(xdut.ibn) v(xdut.ibp) v(xdut.pre)
 + v(xdut.xota.first_out) v(xdut.xbuffer.first_out)
@@ -53,13 +54,12 @@ set run = 0
 * the OTA from VDD and the buffer from VSS, then the other way round
 foreach ota_rail 1 0
   if $ota_rail = 1
-    alterparam ota_cold = 1
-    alterparam buffer_cold = 0
+    alter v_ota_cold dc = $&vdd_level
+    alter v_buffer_cold dc = 0
   else
-    alterparam ota_cold = 0
-    alterparam buffer_cold = 1
+    alter v_ota_cold dc = 0
+    alter v_buffer_cold dc = $&vdd_level
   end
-  reset
   tran 10u 1.14m uic
   let index = vector(length(time))
 
