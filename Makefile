@@ -4,10 +4,13 @@ CORNER ?= tt
 VDD ?=
 TEMP ?=
 SAMPLES ?= 200
+CHANNEL ?=
+DOSE ?=
 
 corner_args = --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
 
 .PHONY: typical corner mismatch testmode sensor crossings test signoff layout extract plot clean
+.PHONY: model model-dose model-temp model-trim
 
 typical:
 	$(PYTHON) scripts/run_bench.py benches/readout.sp --corner tt
@@ -58,6 +61,20 @@ extract: layout
 
 plot: layout
 	klayout -zz -r layout/plot.py
+
+# the model, characterised from the schematics at CORNER when its file is missing
+model_args = --channel "$(CHANNEL)" --dose "$(DOSE)" --temp "$(TEMP)" --corner $(CORNER)
+
+model:
+	@$(PYTHON) -m model.predict $(model_args) --check-only
+	@$(MAKE) --no-print-directory build/model/characterisation_$(CORNER).json
+	@$(PYTHON) -m model.predict $(model_args)
+
+build/model/characterisation_%.json:
+	$(PYTHON) -m model.characterisation --corner $* --out $@
+
+model-dose model-temp model-trim: model-%: build/model/characterisation_$(CORNER).json
+	$(PYTHON) -m model.records $* --corner $(CORNER)
 
 clean:
 	rm -rf build

@@ -1,0 +1,1 @@
+# alamon readout model

@@ -94,6 +94,8 @@ VO of each. ngspice 45 and the SKY130 kit under `$PDK_ROOT` must be installed, a
 | `make testmode` | the tester's force current into ATB_FORCE, ATB_SENSE against the sensed source |
 | `make sensor` | the sensor characterisation sweep and the check-resistor crossings |
 | `make crossings` | each block's shortest bench at the eight crossings of supply, temperature and passives |
+| `make model CHANNEL=1 DOSE=118.9 TEMP=70` | the model's VO, error budget and noise for one reading (`CORNER=tt`, `ss` or `ff`) |
+| `make model-dose`, `make model-temp`, `make model-trim` | the model's VO against dose, temperature and trim code |
 | `make test` | the project's tests (`pytest`) |
 | `make signoff` | `signoff run signoff/alamon.toml` |
 | `make layout` | draws `tid_sensors`, `pad_pair` and `kelvin_mux` into `build/layout/` from the Magic scripts in `layout/` |
@@ -130,6 +132,7 @@ as in its schematic, because the kit's sub-nanohm diode resistance slowed its HB
 | `doc/design_review.rst` | the reviews of the architecture and of the first macro, each failing case with its fix and covering bench |
 | `doc/crossings.rst` | every block's shortest bench at the crossings of the ranges |
 | `doc/mismatch.rst` | the channel spread over 200 of sign-off's mismatch samples |
+| `doc/model.rst` | the readout model: its equations, terms, noise, how to run it, and its records |
 | `doc/sensor.rst` | the sensor geometry, its ZTC point at each corner, the force current and R4 |
 | `doc/sequencer.rst` | the timing that the self-test sequencer must keep |
 | `doc/failures.rst` | design failures met so far, with cause and fix |
