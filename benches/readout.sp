@@ -51,7 +51,7 @@ foreach code 4 0 7
     alter @v.xsensors.vdose1[dc] = $&shift
     alter @v.xsensors.vdose2[dc] = $&shift
     alter @v.xsensors.vdose3[dc] = $&shift
-    tran 0.2u 610u 0 5u uic
+    tran 0.2u 610u 0 2u uic
     meas tran vo_ch1 avg v(vo) from=150u to=159u
     meas tran vo_ch2 avg v(vo) from=300u to=309u
     meas tran vo_ch3 avg v(vo) from=450u to=459u

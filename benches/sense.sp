@@ -15,36 +15,42 @@ v_trim2 trim2_source 0 pwl(0 0 2u {trim2*vccd})
 v_trim1 trim1_source 0 pwl(0 0 2u {trim1*vccd})
 v_trim0 trim0_source 0 pwl(0 0 2u {trim0*vccd})
 
+.csparam vccd_level={vccd}
 .option method=gear
 .save v(vo) v(vref) v(s1) v(g1) v(s2) v(g2) v(s3) v(g3)
 .control
 set num_threads=1
-* trim code 4 at three doses, codes 0 and 7 at 0 and 356.7 krad
-let errors = vector(21)
+* trim code 4 at three doses, codes 0 and 7 at 356.7 krad, where the gate bus is lowest
+let errors = vector(15)
 set run = 0
 foreach code 4 0 7
+  let trim2_level = 0
+  let trim1_level = 0
+  let trim0_level = 0
   if $code = 4
-    alterparam trim2 = 1
-    alterparam trim1 = 0
-    alterparam trim0 = 0
+    let trim2_level = vccd_level
     set doses = ( 0 118.9 356.7 )
   end
   if $code = 0
-    alterparam trim2 = 0
-    alterparam trim1 = 0
-    alterparam trim0 = 0
-    set doses = ( 0 356.7 )
+    set doses = ( 356.7 )
   end
   if $code = 7
-    alterparam trim2 = 1
-    alterparam trim1 = 1
-    alterparam trim0 = 1
-    set doses = ( 0 356.7 )
+    let trim2_level = vccd_level
+    let trim1_level = vccd_level
+    let trim0_level = vccd_level
+    set doses = ( 356.7 )
   end
+
+  * alter the sources rather than the parameters, so the netlist is parsed once
+  alter @v_trim2[pwl] = [ 0 0 2u $&trim2_level ]
+  alter @v_trim1[pwl] = [ 0 0 2u $&trim1_level ]
+  alter @v_trim0[pwl] = [ 0 0 2u $&trim0_level ]
   foreach krad $doses
-    alterparam dose = $krad
-    reset
-    tran 0.2u 460u uic
+    let shift = 0.5*(1 - exp(-$krad/118.9))
+    alter @v.xsensors.vdose1[dc] = $&shift
+    alter @v.xsensors.vdose2[dc] = $&shift
+    alter @v.xsensors.vdose3[dc] = $&shift
+    tran 0.2u 460u 0 2u uic
 
     * VSG is taken at the readout gate, on the far side of the dose source
     let error = v(vref) - v(vo) - (v(s1) - v(g1))
@@ -64,7 +70,6 @@ end
 
 setplot const
 let errors_mv = 1000*errors
-print errors_mv
 let worst_mv = maximum(abs(errors_mv))
 echo "error_mv = $&worst_mv"
 .endc
