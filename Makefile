@@ -10,7 +10,7 @@ DOSE ?=
 corner_args = --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
 
 .PHONY: typical corner mismatch testmode sensor crossings seq flow test signoff layout extract plot clean
-.PHONY: model model-dose model-temp model-trim
+.PHONY: model model-dose model-temp model-trim datasheet
 
 typical:
 	$(PYTHON) scripts/run_bench.py benches/readout.sp --corner tt
@@ -65,6 +65,12 @@ layout:
 extract: layout
 	signoff run signoff/alamon_core.toml
 	signoff run signoff/alamon.toml
+
+# the datasheet's table and curves, from the last sign-off run (CHECKOUT, default this one)
+CHECKOUT ?= .
+datasheet: build/model/characterisation_tt.json
+	$(PYTHON) scripts/datasheet_table.py --checkout $(CHECKOUT)
+	$(PYTHON) scripts/datasheet_plots.py --checkout $(CHECKOUT)
 
 plot: layout
 	klayout -zz -r layout/plot.py
