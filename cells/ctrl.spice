@@ -37,6 +37,16 @@ xn Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 
 * A park closes at once and opens over about 100 ns, so the charge of its channel drains to VSS
 * instead of pulling the parked node below VSS.
+.subckt ctrl_soft_driver A Y VDD VSS
+xp Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=20 ad=0.42 as=0.42 pd=2.68 ps=2.68  $ about 1 uA, so the switch closes over about 200 ns
+xn Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3  $ opens at once
+.ends ctrl_soft_driver
+
+.subckt ctrl_soft_driver_b A Y VDD VSS
+xp Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5  $ opens at once
+xn Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ closes over about 200 ns
+.ends ctrl_soft_driver_b
+
 .subckt ctrl_park_driver A Y VDD VSS
 xp Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 xn Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ about 1 uA into 30 fF
@@ -89,8 +99,10 @@ xgate_delay2 gate1 gate2 CLEAR_B VDD VSS ctrl_delay_stage
 
 * force and sense switches
 xforce_on select1 select2 FORCE_ON_B VDD VSS ctrl_nand2
-xforce_drive FORCE_ON_B FS VDD VSS ctrl_driver
-xforce_drive_b FS FSB VDD VSS ctrl_driver
+* The switches close softly, so the force bus shares its charge with the new source slowly and
+* does not couple the parked sources below VSS.
+xforce_drive FORCE_ON_B FS VDD VSS ctrl_soft_driver
+xforce_drive_b FS FSB VDD VSS ctrl_soft_driver_b
 
 * source park, two gates behind the switch so that it never closes first
 xsource_invert select1 select1_b VDD VSS ctrl_inverter
@@ -174,6 +186,8 @@ xtest_delay test_active test_delayed flag_b VDD VSS ctrl_delay_stage
 xtest_on test_active test_delayed test_on_b VDD VSS ctrl_nand2
 xtest_drive test_on_b TT VDD VSS ctrl_slow_driver
 xtest_drive_b TT TTB VDD VSS ctrl_slow_driver
+xtest_ramp TT VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21  $ 0.9 pF: the tester switches close over about 3 us, so the force bus falls slowly onto the empty tester pad
+xtest_ramp_b TTB VDD sky130_fd_pr__cap_mim_m3_1 w=21 l=21  $ to VDD, so TTB follows a VDD ramp and the switches stay open
 
 * sensor clamp, closed out of read and test mode
 * It opens with EN and closes four steps after power-down, once the weak source parks have let

@@ -37,11 +37,19 @@ TEST and SEL pins of ``ctrl``.
 Operation
 ---------
 
-PD falls on the third rising clock edge after ``rst_n`` rises. SEL then stays at 00 for a dwell of
-exactly 2048 clock cycles, counted from the edge that lowers PD, and steps to 01, 10 and 11 with the
-same dwell. ``vo_valid`` is high in the last 512 cycles of each dwell, and you should sample VO only
-then. The first dwell contains the wake-up from power-down and every later one a channel change, so
-VO is not valid earlier in a dwell.
+The release of ``rst_n`` passes a two-stage synchroniser, and PD then stays high for 16 more
+cycles, so PD falls on the 18th rising clock edge after a release that falls between edges. The
+hold gives the sensor parks at least 1.6 us of power-down at 10 MHz even when a reset interrupts a
+run, which is longer than the weak source park needs to let a source down. SEL then stays at 00 for
+a dwell of exactly 2048 clock cycles, counted from the edge that lowers PD, and steps to 01, 10 and
+11 with the same dwell. ``vo_valid`` is high in the last 512 cycles of each dwell. The first dwell
+contains the wake-up from power-down and every later one a channel change, so VO is not valid
+earlier in a dwell.
+
+``vo_valid`` comes from a flip-flop, like every other output but TEST, so it changes on the same
+clock edge as SEL and never glitches. Sample VO and SEL on a rising clock edge while ``vo_valid`` is
+high. Note that at the end of a dwell SEL and ``vo_valid`` change on the same edge, so a capture
+triggered by a SEL change belongs to the next dwell.
 
 The edge that ends the fourth dwell raises ``done``. From then on the sequencer holds PD low, TEST
 low, SEL at 11 and ``vo_valid`` high, so the check channel stays connected and its VO stays valid
@@ -59,9 +67,9 @@ until the next reset.
    * - ``vo_valid`` rises after the start of a dwell (1536 cycles)
      - 153.6 us
      - 1.536 ms
-   * - Release of ``rst_n`` to ``done`` (3 + 4 x 2048 cycles)
-     - about 819.5 us
-     - about 8.195 ms
+   * - Release of ``rst_n`` to ``done`` (18 + 4 x 2048 cycles)
+     - about 821.0 us
+     - about 8.210 ms
 
 At 10 MHz VO gets 153.6 us to settle in every dwell, against the specification's wake-up limit of
 100 us.
@@ -86,7 +94,7 @@ The testbench (``benches/seq_bench.sv``) drives the RTL into a behavioural model
 after PD falls and a fixed time after every channel change. Both times are 100 us, the
 specification's wake-up limit, because the specification sets no separate limit for a channel
 change. The bench counts a failure if either is given shorter. It runs the whole sequence at 10 MHz
-from power-up, again at 10 MHz with a reset in the dwell of channel 1, and at 1 MHz. In every run it
+from power-up, again at 10 MHz with a reset in the second dwell (SEL 01), and at 1 MHz. In every run it
 checks the cycle on which PD falls, each dwell's length, the SEL order, ``vo_valid`` in every cycle,
 a settled VO of the right channel in every cycle with ``vo_valid`` high, the outputs at ``done`` and
 for more than one further dwell after it, and the outputs 1 ns after each asynchronous assertion of
@@ -99,14 +107,15 @@ It samples every output 1 ps after each clock edge and at every output change fr
 
 ``tests/test_logic_benches.py`` checks that both benches count what they should: a model that
 settles after 160 us, 153.7 us or 50 us gives the failure count worked out by hand, a first dwell
-one cycle short gives 8 failures, an output held at Z is unknown in every sample, and a missing or
+one cycle short gives 8 failures, a flip-flop without its reset is caught by the reset test, an output held at Z is unknown in every sample, and a missing or
 broken RTL file stops both benches without a figure.
 
 Flow
 ----
 
 ``flow/run.sh`` runs the stock OpenROAD flow on sky130hd with ``flow/config.mk`` and
-``flow/alamon_sequencer.sdc`` in ``build/flow``, then the kit's KLayout DRC deck. The clock is
+``flow/alamon_sequencer.sdc`` in ``build/flow``, then the flow platform's KLayout DRC deck
+(``sky130hd.lydrc``), which checks the metal layers and the grid but not the front-end layers. The clock is
 10 MHz, the fastest of the range, with a 5% derate on every cell and wire. The flow repairs timing at
 two kit corners that bound VCCD of 1.6 to 1.95 V and 0 to 70 C: ss at 1.60 V and 100 C, and ff at
 1.95 V and -40 C. ``flow/corner_slack.tcl`` then times the routed design with its extracted
@@ -118,7 +127,7 @@ four corners. A missing or unreadable report stops the script without a figure.
 Results
 -------
 
-.. list-table:: ``signoff sim signoff/alamon.toml seq_bench``, ``seq_reset`` and ``seq_flow`` on the tree of commit 43b5dee
+.. list-table:: ``signoff sim signoff/alamon.toml seq_bench``, ``seq_reset`` and ``seq_flow`` on the tree of commit f13b9cd
    :header-rows: 1
 
    * - Figure
@@ -128,16 +137,16 @@ Results
      - 0
      - RTL in Icarus
    * - ``seq_reset.unknown_outputs``
-     - 0 of 17848 samples
+     - 0 of 17845 samples
      - RTL in Icarus
    * - ``seq_flow.violations``
      - 0
      - routed layout
    * - ``seq_flow.setup_slack_ns``
-     - 76.858 ns (ss, 1.60 V, -40 C)
+     - 76.938 ns (ss, 1.60 V, -40 C)
      - routed layout, extracted parasitics
    * - ``seq_flow.hold_slack_ns``
-     - 0.113 ns (ff, 1.95 V, -40 C)
+     - 0.109 ns (ff, 1.95 V, -40 C)
      - routed layout, extracted parasitics
 
 .. list-table:: Worst slack of each corner in the same ``seq_flow`` run (ns)
@@ -147,20 +156,20 @@ Results
      - Setup
      - Hold
    * - ss, 1.60 V, 100 C
-     - 77.146
-     - 0.596
+     - 77.274
+     - 0.587
    * - ss, 1.60 V, -40 C
-     - 76.858
-     - 0.617
+     - 76.938
+     - 0.606
    * - ff, 1.95 V, -40 C
-     - 78.757
-     - 0.113
+     - 78.722
+     - 0.109
    * - ff, 1.95 V, 100 C
-     - 78.750
-     - 0.126
+     - 78.712
+     - 0.122
 
-The routed block has 913 um2 of cells on a 60 um square core: 52 from synthesis, the port buffers,
-the clock tree and one hold buffer. The flow took 1 min 50 s of wall time on two threads. The
-planted fault ``tests/faults/dwell_short.patch`` enables the dwell counter on the released reset
-instead of on PD low, which shortens the first dwell by one cycle. The testbench then gave
-``failures = 8`` (RTL in Icarus, the same tree with the patch applied).
+The routed block has 932 um2 of cells at 27 % utilisation, and the flow took about 2 min of wall
+time on two threads. The planted fault ``tests/faults/dwell_short.patch`` declares the dwell counter
+one bit short, so each dwell lasts 1024 cycles and ``vo_valid`` opens 76.8 us into it, before the
+macro has woken. The testbench then gave ``failures = 5895`` (RTL in Icarus, the same tree with the
+patch applied by hand).

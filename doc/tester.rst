@@ -124,12 +124,12 @@ sensor's gate. The self-test sequencer of ``doc/sequencer.rst`` makes exactly th
      - 0.7111
      - 475.1
    * - slow, 3.0 V, 0 C
-     - 0.7275
-     - 0.8682
-     - 475.1
-   * - fast, 3.6 V, 70 C
      - 0.5921
      - 0.5710
+     - 475.1
+   * - fast, 3.6 V, 70 C
+     - 0.7275
+     - 0.8682
      - 475.1
 
 Calibration of each channel
