@@ -83,7 +83,11 @@ model:
 	@$(MAKE) --no-print-directory build/model/characterisation_$(CORNER).json
 	@$(PYTHON) -m model.predict $(model_args)
 
-build/model/characterisation_%.json:
+# the cells the decks characterise, and the code that writes the decks and runs them
+MODEL_CELLS = $(foreach cell,tid_sensors kelvin_mux pad_pair mirror ota buffer,cells/$(cell).spice)
+MODEL_SOURCES = model/decks.py model/characterisation.py scripts/run_bench.py
+
+build/model/characterisation_%.json: $(MODEL_CELLS) $(MODEL_SOURCES)
 	$(PYTHON) -m model.characterisation --corner $* --out $@
 
 model-dose model-temp model-trim: model-%: build/model/characterisation_$(CORNER).json

@@ -96,9 +96,11 @@ over that band at the corner:
 
 The kit gives the fully-on nfet_g5v0d10v5 of the gate switch negative thermal noise, so ``.noise``
 of that switch returns a number that is not one (the model bench prints it beside 4kT R_on). The
-switch term is therefore 4kT R_on from its operating point, and the model stops if any term is not
-positive. Every noise deck runs on the Sparse solver (``.option sparse``), because KLU breaks
-``.noise``. The sensor noise is characterised at I_F of code 4, and other codes keep that figure.
+switch term is therefore 4kT R_on from its operating point. A noise figure of zero or less would
+pass once squared, so the model stops if any term is not positive, and a characterisation file with
+a noise figure of zero or less is refused when it is read. Every noise deck runs on the Sparse
+solver (``.option sparse``), because KLU breaks ``.noise``. The sensor noise is characterised at I_F
+of code 4, and other codes keep that figure.
 
 Running it
 ----------
@@ -108,13 +110,21 @@ Running it
    make model CHANNEL=1 DOSE=118.9 TEMP=70 [CORNER=tt]
 
 prints the predicted VO, every term above and the noise. It reads
-``build/model/characterisation_CORNER.json`` and builds that file first when it is missing, from
-the schematics of ``tid_sensors``, ``kelvin_mux``, ``pad_pair``, ``mirror``, ``ota`` and ``buffer``,
-with the kit's models added the way ``scripts/run_bench.py`` adds them (corners tt, ss and ff at
-their own supply). Building it takes about 15 s. A channel other than 1 to 4, a negative or
-non-numeric dose, or a temperature outside 0 to 70 C stops with a message and a non-zero exit, and
-so does a characterisation file that is missing, not JSON or incomplete. Delete the file to
-characterise again after a block changes.
+``build/model/characterisation_CORNER.json`` and builds that file first from the schematics of
+``tid_sensors``, ``kelvin_mux``, ``pad_pair``, ``mirror``, ``ota`` and ``buffer``, with the kit's
+models added the way ``scripts/run_bench.py`` adds them (corners tt, ss and ff at their own supply).
+The file is built again whenever one of those six cells, ``model/decks.py``,
+``model/characterisation.py`` or ``scripts/run_bench.py`` is newer than it. Building it takes about
+20 s. Every figure a deck prints must be a finite number, so a deck that prints ``nan`` or text
+stops the build. The kit's switch noise is the exception, because it is printed for comparison only
+and is not a number (see Noise).
+
+A channel other than 1 to 4, a negative or non-numeric dose, or a temperature outside 0 to 70 C
+stops with a message and a non-zero exit, and so does a characterisation file that is missing, not
+JSON or incomplete. A predicted VO outside the output range of 0.05 to 1.6 V is printed with a
+warning line below it. For example, ``python3 -m model.predict --corner ss --channel 1 --dose 356.7
+--temp 70 --code 7`` gives VO = 0.036440 V and the warning, from the schematic characterisation at
+ss.
 
 The model bench, ``signoff sim signoff/alamon.toml model --corner tt``, characterises the same
 blocks from sign-off's netlist of the corner (``tid_sensors``, ``kelvin_mux`` and ``pad_pair``
@@ -124,9 +134,28 @@ channels at trim code 4, 60 us on channel 1 and 50, 50 and 80 us on the others. 
 step while channel 4 is read, when every sensor is parked, so one run covers two doses (a second
 run covers 356.7 krad). VO is averaged over the last 6 us of each dwell, and the bench fails if VO
 still moved more than 50 uV over the 10 us before. It prints ``vo_error_mv``, the worst
-|VO(model) - VO(transistors)| over the four channels and 0, 118.9 and 356.7 krad, and
+``|VO(model) - VO(transistors)|`` over the four channels and 0, 118.9 and 356.7 krad, and
 ``noise_uvrms``, the noisiest channel at 0 krad. It fails when a simulation fails or a figure is
-missing. At most two ngspice runs go at once, one thread each.
+missing or not a finite number. At most two ngspice runs go at once, one thread each.
+
+The decks themselves are checked in ``tests/test_model_decks.py`` on ideal stand-ins of
+``kelvin_mux``, ``pad_pair`` and ``ota`` (``tests/cases/standin_model_blocks.spice``), each with a
+known answer:
+
+.. list-table::
+   :header-rows: 1
+
+   * - stand-in
+     - figure that must come back
+   * - 1 Gohm from source 1 to VSS
+     - leakage +2.40 nA on channel 1 and none on channels 2 to 4
+   * - gate switches of 400, 500, 600 and 700 ohm
+     - the switch resistance of each channel
+   * - OTA with +1.5 mV offset and a gain of 10^4
+     - OTA systematic offset +1.5 mV, and a gain of 80 dB at every level
+
+A swapped sign in the leakage, OTA error or gate drop measure fails these tests. They run in about
+2 s and need no kit models.
 
 The model bench's results
 -------------------------

@@ -1,5 +1,6 @@
 # Model bench
 
+import math
 import os
 import sys
 import time
@@ -31,9 +32,13 @@ def readout_job(folder, name, vdd, vccd, doses):
 
 
 def worst_magnitude(values):
-    """Largest |value|; an empty list has no worst and is an error."""
+    """Largest |value|; an empty list or a value that is not finite is an error."""
     if not values:
         raise ValueError("no values to compare")
+    # max() keeps a nan only when it comes first, so every value is checked
+    strange = [value for value in values if not math.isfinite(value)]
+    if strange:
+        raise ValueError(f"{strange[0]!r} among the values to compare")
     return max(abs(value) for value in values)
 
 
@@ -94,8 +99,12 @@ def main():
     except ModelRangeError as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
-    worst_error = worst_magnitude(differences)
-    worst_drift = worst_magnitude(drifts)
+    try:
+        worst_error = worst_magnitude(differences)
+        worst_drift = worst_magnitude(drifts)
+    except ValueError as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
     if worst_drift > SETTLE_LIMIT_UV:
         print(f"model bench: VO still moved {worst_drift:.1f} uV over the last 10 us of a dwell, "
               f"more than {SETTLE_LIMIT_UV:g} uV, so the transistor readout had not settled", file=sys.stderr)

@@ -30,8 +30,12 @@ def progress(message):
     print(f"model: {message}", file=sys.stderr, flush=True)
 
 
-def run_deck(folder, name, text, expected=()):
-    """Run one deck in folder and return the figures that it printed."""
+def run_deck(folder, name, text, expected=(), comparison=()):
+    """Run one deck in folder and return the figures that it printed.
+
+    Every figure must be a finite number, except those named in comparison, which are printed
+    for comparison only and are left out when they are not finite.
+    """
     folder = Path(folder)
     (folder / f"{name}.sp").write_text(text)
     started = time.monotonic()
@@ -42,14 +46,23 @@ def run_deck(folder, name, text, expected=()):
     if result.returncode != 0 or failures:
         raise SimulationError(f"{name}: ngspice failed (exit {result.returncode}); see {folder / (name + '.log')}\n"
                               + "\n".join(failures[:5]))
+    # read the figures
     figures = {}
     for line in log.splitlines():
         match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
+        if not match:
+            continue
+        key, text_value = match.groups()
+        try:
+            value = float(text_value)
+        except ValueError:
+            value = math.nan
+        if math.isfinite(value):
+            figures[key] = value
+        elif key not in comparison:
+            raise SimulationError(f"{name}: figure {key} is '{text_value}', not a finite number; "
+                                  f"see {folder / (name + '.log')}")
+
     missing = [key for key in expected if key not in figures]
     if missing:
         raise SimulationError(f"{name}: no figure {missing[0]} (and {len(missing) - 1} more); "
@@ -117,6 +130,11 @@ def sensor_vsg_at(sensor, celsius, channel, current):
     return float(np.interp(current, currents[order], vsg[order]))
 
 
+def gate_switch_ohm(mux, tag):
+    """Resistance of a closed gate switch from the drops at the two probe currents."""
+    return (mux[f"gate_drop_up_{tag}"] - mux[f"gate_drop_down_{tag}"]) / (2 * decks.GATE_PROBE)
+
+
 def operating_stage(folder, vdd, sensor, mirror, parallel):
     nominal = 4
     force = {t: mirror["force_current"][str(t)][nominal] for t in decks.TEMPERATURES}
@@ -146,13 +164,15 @@ def operating_stage(folder, vdd, sensor, mirror, parallel):
                    for name in expected_names(f"gate_drop_{sign}", decks.TEMPERATURES, decks.CHANNELS,
                                               range(len(decks.GATE_LEVELS)))]),
     }
+    comparison = {"mux": expected_names("kit_switch_noise", decks.TEMPERATURES, decks.CHANNELS)}
     if parallel:
         with ThreadPoolExecutor(max_workers=2) as pool:
-            futures = {name: pool.submit(run_deck, folder, name, text, expected)
+            futures = {name: pool.submit(run_deck, folder, name, text, expected, comparison.get(name, ()))
                        for name, (text, expected) in jobs.items()}
             figures = {name: future.result() for name, future in futures.items()}
     else:
-        figures = {name: run_deck(folder, name, text, expected) for name, (text, expected) in jobs.items()}
+        figures = {name: run_deck(folder, name, text, expected, comparison.get(name, ()))
+                   for name, (text, expected) in jobs.items()}
 
     temperatures = [str(t) for t in decks.TEMPERATURES]
     noise = figures["sensor_noise"]
@@ -184,8 +204,7 @@ def operating_stage(folder, vdd, sensor, mirror, parallel):
         for n in decks.CHANNELS:
             for index in range(len(decks.GATE_LEVELS)):
                 tag = f"{t}_{n}_{index}"
-                mux[f"gate_switch_ohm_{tag}"] = ((mux[f"gate_drop_up_{tag}"] - mux[f"gate_drop_down_{tag}"])
-                                                 / (2 * decks.GATE_PROBE))
+                mux[f"gate_switch_ohm_{tag}"] = gate_switch_ohm(mux, tag)
     kit_noise = {}
     for t in temperatures:
         kit_noise[t] = []
@@ -246,6 +265,16 @@ def per_temperature(data, section, key, shape=None):
         finite_array(table[str(t)], f"{section}.{key} at {t} C", shape)
 
 
+def positive(data, section, key, kind=None):
+    """Refuse a noise table with a figure of zero or less, which would pass once squared."""
+    table = data[section][kind][key] if kind else data[section][key]
+    where = ".".join(part for part in (section, kind, key) if part)
+    for t in data["temperatures"]:
+        values = np.asarray(table[str(t)], dtype=float)
+        require(np.all(values > 0), f"{where} at {t} C holds a noise figure of {values.min():g}; "
+                                    f"every noise figure must be positive")
+
+
 def validate(data):
     """Raise CharacterisationError unless data is a whole characterisation."""
     require(isinstance(data, dict), "the characterisation is not a JSON object")
@@ -288,6 +317,13 @@ def validate(data):
     per_temperature(data, "buffer", "noise", (len(data["buffer"].get("noise_levels", [])),))
     per_temperature(data, "mux", "leakage", (channels,))
     per_temperature(data, "mux", "gate_switch_ohm", (channels, len(data["mux"].get("gate_levels", []))))
+
+    # every noise figure above zero
+    positive(data, "mirror", "current_noise")
+    positive(data, "sensor_noise", "density")
+    for kind in ("sensor", "check"):
+        positive(data, "ota", "noise", kind)
+    positive(data, "buffer", "noise")
 
 
 def load(path):

@@ -209,20 +209,32 @@ class Readout:
             levels, np.asarray(self.data["mux"]["gate_switch_ohm"][key][channel - 1]))(level)))
 
     # noise
-    def _noise_at_level(self, levels, table, level, celsius):
+    @staticmethod
+    def _power(value, name):
+        # a negative figure would pass once squared
+        value = np.asarray(value, dtype=float)
+        if not np.all(np.isfinite(value)) or not np.all(value > 0):
+            raise ModelRangeError(f"noise term '{name}' has a figure of {np.min(value)!r}; "
+                                  f"every term must be positive")
+        return value ** 2
+
+    def _noise_at_level(self, levels, table, level, celsius, name):
         levels = np.asarray(levels)
         def at(key):
-            power = np.asarray(table[key]) ** 2
-            return float(np.interp(level, levels, power))
+            return float(np.interp(level, levels, self._power(table[key], name)))
         return math.sqrt(self._at(celsius, at))
 
     def noise_terms(self, channel, code, level, sensor_current, resistance, celsius):
         kind = "check" if channel == CHECK_CHANNEL else "sensor"
-        sensor = math.sqrt(self._at(celsius, lambda key: self.data["sensor_noise"]["density"][key][channel - 1] ** 2))
-        mirror_current = math.sqrt(self._at(celsius, lambda key: self.data["mirror"]["current_noise"][key][code] ** 2))
+        sensor = math.sqrt(self._at(celsius, lambda key: self._power(
+            self.data["sensor_noise"]["density"][key][channel - 1], "sensor")))
+        mirror_current = math.sqrt(self._at(celsius, lambda key: self._power(
+            self.data["mirror"]["current_noise"][key][code], "mirror current")))
         slope = self.sensor_slope(channel, sensor_current, celsius)
-        ota = self._noise_at_level(self.data["ota"]["noise_levels"], self.data["ota"][kind]["noise"], level, celsius)
-        buffer = self._noise_at_level(self.data["buffer"]["noise_levels"], self.data["buffer"]["noise"], level, celsius)
+        ota = self._noise_at_level(self.data["ota"]["noise_levels"], self.data["ota"][kind]["noise"], level, celsius,
+                                   "OTA input pair")
+        buffer = self._noise_at_level(self.data["buffer"]["noise_levels"], self.data["buffer"]["noise"], level, celsius,
+                                      "buffer input pair")
         low, high = NOISE_BAND
         switch = math.sqrt(4 * BOLTZMANN * (celsius + KELVIN) * resistance * (high - low))
         terms = [

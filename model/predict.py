@@ -8,6 +8,7 @@ from .characterisation import CharacterisationError, load
 from .equations import ModelInputError, ModelRangeError, NOMINAL_CODE, Readout, check_inputs
 
 ROOT = Path(__file__).resolve().parent.parent
+OUTPUT_RANGE = (0.05, 1.6)
 
 
 def default_characterisation(corner):
@@ -21,6 +22,11 @@ def report(prediction, data, source):
         f"model from {source} ({data['netlist']} blocks)",
         "",
         f"VO = {prediction.vo:.6f} V",
+    ]
+    low, high = OUTPUT_RANGE
+    if not low <= prediction.vo <= high:
+        lines.append(f"warning: VO = {prediction.vo:.3f} V lies outside the output range of {low:g} to {high:g} V")
+    lines += [
         "",
         f"{'term':34s} {'mV':>11s}",
     ]

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import characterisation  # noqa: E402
 from model.bench import worst_magnitude  # noqa: E402
+from model.predict import report  # noqa: E402
 from model.equations import (BOLTZMANN, KELVIN, ModelInputError, Readout, check_inputs,  # noqa: E402
                              dose_shift)
 
@@ -126,13 +127,27 @@ def test_noise_sums_every_term_in_power():
     assert prediction.noise_total == pytest.approx(math.sqrt(sum(v ** 2 for v in expected.values())), rel=1e-9)
 
 
-def test_a_negative_noise_term_is_refused():
-    print("feeding a negative OTA noise power")
+@pytest.mark.parametrize("value", [-4e-6, 0.0])
+def test_a_negative_noise_term_is_refused(value):
+    print(f"feeding an OTA noise figure of {value:g} V")
     data = made_up_characterisation()
     for t in TEMPERATURES:
-        data["ota"]["sensor"]["noise"][str(t)] = [0.0, 0.0]
+        data["ota"]["sensor"]["noise"][str(t)] = [OTA_NOISE, value]
     with pytest.raises(ValueError, match="must be positive"):
         Readout(data).predict(1, 0, 27)
+    with pytest.raises(characterisation.CharacterisationError, match="ota.sensor.noise.*must be positive"):
+        characterisation.validate(data)
+
+
+@pytest.mark.parametrize("section, key", [("sensor_noise", "density"), ("mirror", "current_noise"),
+                                          ("buffer", "noise")])
+def test_every_noise_table_must_be_positive(section, key):
+    print(f"feeding a negative figure into {section}.{key}")
+    data = made_up_characterisation()
+    data[section][key]["27"][1] = -4e-6
+    with pytest.raises(characterisation.CharacterisationError, match="must be positive"):
+        characterisation.validate(data)
+    characterisation.validate(made_up_characterisation())
 
 
 @pytest.mark.parametrize("channel, dose, temperature, message", [
@@ -222,3 +237,55 @@ def test_the_bench_picks_the_largest_difference_in_any_order(values):
 def test_the_bench_has_no_worst_without_values():
     with pytest.raises(ValueError):
         worst_magnitude([])
+
+
+@pytest.mark.parametrize("values", [[math.nan, 0.3, -1.2], [0.3, -1.2, math.nan], [0.3, math.nan, -1.2],
+                                    [0.3, -math.inf, 1.2]])
+def test_the_bench_refuses_a_value_that_is_not_finite(values):
+    print(f"picking the worst of {values}")
+    with pytest.raises(ValueError, match="among the values"):
+        worst_magnitude(values)
+
+
+def printing_deck(*lines):
+    echoes = [f'echo "{line}"' for line in lines]
+    return "\n".join(["* figures printed as text", "v1 a 0 1", "r1 a 0 1k", ".control",
+                      "set num_threads=1", "op", *echoes, ".endc", ".end", ""])
+
+
+@pytest.mark.parametrize("text", ["nan", "-NAN", "inf", "lots"])
+@pytest.mark.parametrize("first", [True, False])
+def test_a_figure_that_is_not_a_finite_number_fails(tmp_path, text, first):
+    print(f"running a deck that prints a figure of '{text}' {'before' if first else 'after'} a good one")
+    lines = [f"bad = {text}", "good = 1.5"]
+    deck = printing_deck(*(lines if first else lines[::-1]))
+    with pytest.raises(characterisation.SimulationError, match=f"bad is '{text}'"):
+        characterisation.run_deck(tmp_path, "deck", deck, ["good", "bad"])
+    with pytest.raises(characterisation.SimulationError, match="bad"):
+        characterisation.run_deck(tmp_path, "deck", deck, ["good"])
+
+
+def test_a_comparison_figure_that_is_not_a_number_is_left_out(tmp_path):
+    print("running a deck whose comparison figure is -NAN")
+    deck = printing_deck("good = 1.5", "kit = -NAN")
+    figures = characterisation.run_deck(tmp_path, "deck", deck, ["good"], comparison=["kit"])
+    assert figures == {"good": 1.5}
+    with pytest.raises(characterisation.SimulationError, match="no figure kit"):
+        characterisation.run_deck(tmp_path, "deck", deck, ["good", "kit"], comparison=["kit"])
+
+
+@pytest.mark.parametrize("buffer_offset, warned", [(BUFFER_OFFSET, False), (-0.3, True), (1.3, True)])
+def test_a_reading_outside_the_output_range_is_flagged(buffer_offset, warned):
+    print(f"predicting sensor 1 at 118.9 krad with a buffer offset of {buffer_offset:g} V")
+    data = made_up_characterisation()
+    for t in TEMPERATURES:
+        data["buffer"]["offset"][str(t)] = [buffer_offset] * len(data["buffer"]["level"][str(t)])
+    prediction = Readout(data).predict(1, 118.9, 27)
+    text = report(prediction, data, "made-up")
+    warnings = [line for line in text.splitlines() if line.startswith("warning:")]
+    if warned:
+        assert not 0.05 <= prediction.vo <= 1.6
+        assert warnings == [f"warning: VO = {prediction.vo:.3f} V lies outside the output range of 0.05 to 1.6 V"]
+    else:
+        assert 0.05 <= prediction.vo <= 1.6
+        assert warnings == []
