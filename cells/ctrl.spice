@@ -199,9 +199,9 @@ xactive_delay3 active2 active3 flag_b VDD VSS ctrl_delay_stage
 xactive_delay4 active3 active4 flag_b VDD VSS ctrl_delay_stage
 xclamp active active4 clamp VDD VSS ctrl_nor2
 xclamp_invert clamp clamp_b VDD VSS ctrl_inverter
-xclamp_drive_p PARK clamp_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ closes over about 1 us
-xclamp_drive_n PARK clamp_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ opens over about 200 ns, so the clamps return their channel charge to VSS
-xclamp_hold PARK VDD sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ five times the other load on PARK
+xclamp_drive_p PARK clamp_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ closes over about 4 us
+xclamp_drive_n PARK clamp_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ opens over about 0.8 us, so the clamps return their channel charge to VSS
+xclamp_hold PARK VDD sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ 1.6 pF, about twenty times the other load on PARK, so PARK tracks a fast VDD ramp closely
 
 * force on, while a force switch is closed in read mode
 xforce12 force1_on_b force2_on_b force12 VDD VSS ctrl_nand2

@@ -89,8 +89,9 @@ of the specification is missed) or minor (a margin or a figure of the model is a
        thermal noise, so ``.noise`` reads low or nan.
      - minor
      - The model adds 4kT R_on of the switch from its operating point and checks that every term
-       is positive.
-     - ``model`` (not built yet).
+       is positive. The kit's own figure for the switch prints as not a number.
+     - ``model`` bench (``noise_uvrms``); ``make model`` prints the switch term beside the kit's
+       own figure.
    * - 11
      - The sequencer had no stated clock rate, dwell or sampling point. Counted for a 1 MHz
        clock and fed 10 MHz, each channel would get 12.8 us, far short of the wake-up (92 us at the slow
@@ -240,5 +241,64 @@ scratch run where none was kept).
      - With the new ``ctrl`` Newton found no operating point of the readout in ``stability``, and
        ngspice's 10 us transient fallback ended with PRE still high, so no margin was printed.
      - major (a locked row unmeasured)
-     - The bench gives Newton the read state of the VCCD flag as a nodeset.
+     - A nodeset on the VCCD flag was tried first and did not hold with the extracted core. Each
+       operating point is now the end of a 60 us transient from power-up (``optran``), after PRE
+       has timed out, and the bench checks that the loop holds the source at VREF.
      - ``stability`` at every corner.
+   * - 27
+     - Model: a figure printed as ``nan`` by a characterisation deck was read as a number, and the
+       worst-of over the transistor comparison dropped a nan unless it came first, so a failed
+       reading could still print ``vo_error_mv``.
+     - minor
+     - Only finite figures are accepted, and the worst-of refuses a non-finite value. The kit's
+       switch noise, which always prints as not a number, is read as a comparison only.
+     - ``tests/test_model.py`` (nan, -NAN, inf and text, before and after a good figure).
+   * - 28
+     - Model: the signs of the leakage term and of the OTA error term were checked by nothing;
+       flipping either in the decks passed every test (the leakage sign moves VO by 0.56 mV on
+       the check channel at ff, 70 C).
+     - minor
+     - Known-answer runs of the real characterisation decks on ideal stand-in blocks: a 1 Gohm
+       leak reads +2.40 nA on its channel only, each gate switch reads back its resistance, and an
+       OTA with a +1.5 mV offset reads +1.5 mV.
+     - ``tests/test_model_decks.py`` (fails on a copy with either sign flipped).
+   * - 29
+     - Model: a negative noise figure passed the file check and was squared into the sum, so the
+       check that every term is positive could not fire.
+     - minor
+     - The file check refuses any noise figure of zero or less, and the sum checks each term
+       before squaring it.
+     - ``tests/test_model.py`` (-4e-6 in every noise table).
+   * - 30
+     - Model: ``make model`` used a characterisation built from older cells without notice.
+     - minor
+     - The characterisation depends on the cells, the decks and the runner in the Makefile.
+     - ``tests/test_model.py`` (``make -n`` after touching each source).
+   * - 31
+     - Model: VO below the output range (0.036 V at ss, 70 C, code 7, 356.7 krad) was printed with
+       no note.
+     - minor
+     - ``make model`` warns when VO lies outside 0.05 to 1.6 V. The output headroom itself stays an
+       open item in ``signoff/pending``.
+     - ``tests/test_model.py``.
+   * - 32
+     - Sequencer: ``vo_valid`` was decoded from the counter by gates, so at the end of a dwell SEL
+       showed the next channel about 0.07 ns before ``vo_valid`` fell, and a short false pulse
+       was possible at cycle 1024 of each dwell.
+     - minor
+     - ``vo_valid`` comes from a flip-flop loaded with the next-state decode, and
+       ``doc/sequencer.rst`` says to sample on the rising clock edge.
+     - ``seq_bench`` (0 failures with the same cycle counts).
+   * - 33
+     - Sequencer: a reset in the middle of a run held PD high for only 0.28 us at 10 MHz, shorter
+       than the weak source parks need, and no bench runs such a short power-down.
+     - minor
+     - PD stays high for 16 cycles after the synchronised release (1.6 us at 10 MHz).
+     - ``seq_bench`` checks that PD falls on the 18th edge after release; ``seq_reset``.
+   * - 34
+     - Sequencer page: the flow's DRC deck was called the kit's (it is the platform's metal-only
+       deck), the edge on which PD falls was miscounted, and the channel of the reset case was
+       numbered from 0.
+     - minor
+     - ``doc/sequencer.rst`` rewritten for the three points.
+     - Reading the page.
