@@ -131,21 +131,86 @@ from ``char/ota_gain.sp`` at tt),
 because the output sink leaves saturation near VSS. The sense error stays at 0.15 mV or less, which
 is the figure the gain protects, so the first cut keeps the simple stage.
 
-Open: parked sources below VSS on the extracted core
-----------------------------------------------------
+Benches: a netlist parsed for every case
+----------------------------------------
+
+``readout``, ``sense``, ``wakeup``, ``wakeup_cross`` and ``stability`` changed dose, trim code and
+channel with ``alterparam`` and ``reset``, which parses the extracted netlist again, about 20 s
+each time. They now ``alter`` the sources themselves (the dose sources inside
+``irradiated_sensors`` by their flattened names), with the same figures to within 1 uV. A first
+try with a 5 us maximum step in ``readout`` and ``sense`` left too few points in the 9 us windows,
+and ``meas avg`` found nothing on two channels at the slow corner, so the maximum step is 2 us.
+
+Test mode: the check resistor not settled
+-----------------------------------------
+
+With 200 us on channel 4, ATB_SENSE was still rising, because R4 of about 0.66 Mohm charges the
+tester's 100 pF with a time constant near 66 us. Within 1 mV it takes 512 to 526 us (``testmode``,
+extracted), so the bench now gives channel 4 600 us and prints each channel's settling.
+
+Model: deck, solver and range traps
+-----------------------------------
+
+The first model bench wrote its deck as ``header.spice``, which is sign-off's own header, so the
+deck included itself and ngspice crashed. The mirror's ``.noise`` stopped with "too many
+iterations" until its input source had an AC value. Under sign-off's ``ngbehavior=hsa`` every
+point of a DC sweep restarts with gmin stepping, so the buffer's sweep took 95 s and is now one
+operating point a level (7 s). A readout run per dose cost 34 s of loading each, so the dose
+sources step inside one run. On the check channel the OTA cannot sink I_F at 0.03 and 0.05 V, so
+those levels are left out of its gain table.
+
+Self-test and logic benches: tool traps
+---------------------------------------
+
+In ngspice's control language ``$channel-1`` is read as a variable named ``channel-1``,
+``vector(4) - 1`` is not four -1 sentinels, and ``meas avg`` past the end of a run returns 0 with no
+error; each was found in a scratch run and the decks now avoid them. Icarus 13's ``$isunknown`` on
+a concatenation always returns 1, so the reset test reduces the outputs with XOR. OpenROAD crashed
+on ``sta::max_fanout_violation_count`` called alone, so the flow reports the check types first.
+A clock uncertainty of 0.5 ns on hold as well as setup made the flow insert 33 hold buffers for 17
+flip-flops, so hold takes 0.1 ns.
+
+Sensor gates above VSS after a fast VDD ramp
+--------------------------------------------
+
+With the extracted core, ``supply_sequencing`` read 91.0 mV at the slow corner against 14.4 mV on
+the schematic (``signoff run signoff/alamon.toml`` on commit e94d463). The worst case is VCCD
+first with a 1 us VDD ramp. A scratch run of that case showed why: with VDD still at 0 V and VREF
+already at 2.4 V, the step of VREF couples through the OTA's input pair onto its first stage and
+the gate bus, so the gate bus and every sensor gate sit at 0.53 V before VDD starts. Nothing can
+discharge them until the clamps conduct, and PARK, which follows VDD through a 0.4 pF MIM, reached
+the clamps' threshold only at about 1.0 V of VDD. The gates were still 55 to 108 mV up when VDD
+passed 1.2 V.
+
+Two fixes were tried on that scratch case (VCCD first, 1 us ramp, slow corner, extracted core,
+57.2 mV before). A 0.2 pF MIM from each gate park's drive to VDD, so that the gate parks follow the
+ramp as PARK does, gave 22.5 mV. A MIM of 1.6 pF instead of 0.4 pF on PARK, so that PARK tracks VDD
+at about 95 % and the clamps conduct earlier in the ramp, gave 9.8 mV and was kept. The bench then
+read 2.67, 10.28 and 2.27 mV at the typical, slow and fast corners (``signoff sim signoff/alamon.toml
+sequencing``, extracted), and 9.53 mV at the crossing ss, 3.6 V, 0 C with low passives that had read
+109 mV (``benches/sequencing.sp`` by ``scripts/run_bench.py``, schematic). PARK now closes over
+about 4 us and opens over about 0.8 us, and ``wakeup`` still reads 41.5 us at the slow corner.
+
+Parked sources below VSS at a mode change
+-----------------------------------------
 
 The ``mode_changes`` row held on the schematic with estimated wire loads (-22 to -29 mV), but with
-the extracted ``kelvin_mux``, ``tid_sensors`` and ``pad_pair`` the lowest source falls to -157.7 mV
+the extracted ``kelvin_mux``, ``tid_sensors`` and ``pad_pair`` the lowest source fell to -157.7 mV
 at the fast corner and to -147 mV or below at every corner (``signoff run signoff/alamon.toml`` on
-commit e94d463 with ``signoff/pending`` of that commit). It happens at TEST entry while channel 2 is
-read. The tester switches join the force bus, at about 2.4 V, to the tester's force pad, which
-starts discharged behind 100 pF, so the bus falls by about 2 V in the 100 ns that the switches take
-to close. The off channels' sources are held only by their weak 1 uA parks, and the extracted
-capacitance of their off force switches couples them down (S4 -158 mV, S2 and S3 about -70 mV).
-A fix must hold the off channels' sources strongly once they are down, for example by a strong
-park that closes one delay step after the weak one, or close the tester switches over several
-microseconds. Neither has been built yet.
+commit e94d463). Every figure below is from ``signoff sim signoff/alamon.toml modes --corner fast``
+on the extracted core, where the row is worst.
 
-The ``supply_sequencing`` row moved the same way: 91.0 mV at the slow corner on the extracted core
-against 14.4 mV on the schematic, with VCCD first and a 1 us VDD ramp, where the clamps have not
-yet pulled a coupled terminal down when VDD passes 1.2 V.
+The first attempt was the schematic fix of the previous section: slow park drivers, tester
+switches closing over about 100 ns, and a clamp releasing over about 200 ns (-157.7 mV). Scratch
+runs then showed two events. At TEST entry the tester switches join the force bus, at about 1.6 to
+2.4 V, to the tester's force pad near 0 V behind 100 pF, and the off channels' sources, held only by
+their weak 1 uA parks, follow the bus through the extracted capacitance of their open force
+switches. At PD exit the new channel's force switch closed in about 2 ns and the bus shared its
+charge with the discharged source, so the bus fell by 0.3 V at once and S4 followed it to -88 mV.
+
+The second attempt gave TT and TTB a 0.9 pF MIM each, so that the tester switches close over about
+3 us. It gave -88.2 mV (S4 at PD exit, S2 and S3 at -60 mV at TEST entry). The switch still turns on
+within about 60 ns of its threshold, so the bus falls from 1.56 V to 0.2 V in that time whatever the
+slope of TT. The third attempt closes the force switches through drivers that pull up through an
+L = 20 um device, so a force switch closes over about 200 ns and opens at once. The PD exit dip went
+away, and the row read -84.0 mV, now all at TEST entry (S4 -84 mV, S2 and S3 -58 to -60 mV).
