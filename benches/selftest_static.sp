@@ -36,6 +36,14 @@ foreach channel 1 2 3 4
     alterparam sel0 = 1
   end
   reset
+
+  * set the self-test run's doses on sensors 1 to 3
+  * The reset reloads the circuit from its netlist and drops any earlier alter.
+  let shift2 = 0.5*(1 - exp(-118.9/118.9))
+  let shift3 = 0.5*(1 - exp(-356.7/118.9))
+  alter @v.xsensors.vdose1[dc] = 0
+  alter @v.xsensors.vdose2[dc] = $&shift2
+  alter @v.xsensors.vdose3[dc] = $&shift3
   tran 1u 300u uic
 
   * VO after settling

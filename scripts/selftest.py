@@ -13,14 +13,28 @@ ROOT = Path(__file__).resolve().parent.parent
 BUFFER_CELL = "sky130_fd_sc_hd__buf_2"
 VVP = "alamon_selftest.vvp"
 CHANNELS = (1, 2, 3, 4)
+POINTS = ("first", "middle", "last")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
+# sequence at 10 MHz
+WINDOW_US = 512 * 0.1
+DWELL_US = 2048 * 0.1
+WAKE_US = 1536 * 0.1
+DONE_US = 840.95
+TOLERANCE_US = 0.1
+PD_MARGIN = 0.2
+SEQUENCE = ["vccd_level", "pd_floor", "pd_falls", "pd_fall_us", "release_us", "valid_rises", "valid_falls",
+            "done_rises", "done_us"] + [f"{edge}_ch{channel}" for edge in ("start", "end") for channel in CHANNELS]
+SAMPLES = [f"selftest_vo_ch{channel}_{point}" for channel in CHANNELS for point in POINTS]
+
 # co-simulation messages that void a run
-# The one startup warning of d_cosim, at the first nanosecond, is harmless: Icarus reports the
-# reset state of the outputs one step late.
-COSIM_FAULTS = re.compile(r"Unable to open input file|mismatched XSPICE/co-simulator|Instance: asequencer",
-                          re.IGNORECASE)
+# d_cosim warns once at startup, as Icarus reports the reset state of its outputs one step late. Only
+# that one warning is let through, so a late or repeated one still fails the run.
+COSIM_FAULTS = re.compile(r"Unable to open input file|mismatched XSPICE/co-simulator|Instance: asequencer|"
+                          r"impossible delay", re.IGNORECASE)
 STARTUP_WARNING = re.compile(rf"output scheduled with impossible delay \(({NUMBER})\) at ({NUMBER})/")
+STARTUP_LATEST = 20e-9
+STARTUP_DELAY = 10e-9
 
 
 class BenchError(Exception):
@@ -49,21 +63,59 @@ def figures(log, names):
 def cosim_faults(log):
     """Lines of a log that show the sequencer did not run as built."""
     faults = []
+    startup_seen = False
     for line in log.splitlines():
         if not COSIM_FAULTS.search(line):
             continue
         startup = STARTUP_WARNING.search(line)
-        if startup and float(startup.group(2)) < 1e-6:
+        if (startup and not startup_seen and abs(float(startup.group(1))) <= STARTUP_DELAY
+                and float(startup.group(2)) <= STARTUP_LATEST):
+            startup_seen = True
             continue
         faults.append(line.strip())
     return faults
 
 
+def edge_count(value):
+    """An edge count printed as a float, or None when it is not a whole number."""
+    count = round(value)
+    return count if abs(value - count) < 1e-6 else None
+
+
+def sequence_faults(values):
+    """Ways in which the sequence around the samples differs from the sequencer's."""
+    faults = []
+
+    # hold on PD from the ramp to the release
+    if values["pd_floor"] < values["vccd_level"] - PD_MARGIN:
+        faults.append(f"PD fell to {values['pd_floor']:.3f} V before the release, below VCCD "
+                      f"{values['vccd_level']:.3f} V less {PD_MARGIN} V")
+
+    # count the edges
+    for name, expected in (("pd_falls", 1), ("valid_rises", 4), ("valid_falls", 3), ("done_rises", 1)):
+        if edge_count(values[name]) != expected:
+            faults.append(f"{name} is {values[name]:g}, not {expected}")
+
+    # time the wake-up, the windows and done
+    spans = [("wake-up before window 1", values["start_ch1"] - values["pd_fall_us"], WAKE_US),
+             ("done", values["done_us"], DONE_US)]
+    for channel in CHANNELS:
+        spans.append((f"window {channel}", values[f"end_ch{channel}"] - values[f"start_ch{channel}"], WINDOW_US))
+    for channel in CHANNELS[1:]:
+        spans.append((f"start of window {channel - 1} to {channel}",
+                      values[f"start_ch{channel}"] - values[f"start_ch{channel - 1}"], DWELL_US))
+    for name, found, expected in spans:
+        if abs(found - expected) > TOLERANCE_US:
+            faults.append(f"{name} is {found:.3f} us, not {expected:.2f} +- {TOLERANCE_US} us")
+    return faults
+
+
 def worst_error_mv(selftest, static):
-    """Worst |VO(self-test) - VO(static)| in mV, and its channel."""
-    errors = {channel: 1000 * abs(selftest[channel] - static[channel]) for channel in CHANNELS}
-    channel = max(errors, key=errors.get)
-    return errors[channel], channel
+    """Worst |VO(self-test) - VO(static)| in mV over every sample, with its channel and point."""
+    errors = {(channel, point): 1000 * abs(vo - static[channel])
+              for channel in CHANNELS for point, vo in selftest[channel].items()}
+    worst = max(errors, key=errors.get)
+    return errors[worst], worst[0], worst[1]
 
 
 def kit_cell(name):
@@ -166,22 +218,32 @@ def main():
     faults = cosim_faults(log)
     if faults:
         raise BenchError("the sequencer did not run as built:\n" + "\n".join(faults[:5]))
-    names = ["done_us"] + [f"selftest_vo_ch{channel}" for channel in CHANNELS]
-    sequenced = figures(log, names)
+    sequenced = figures(log, SEQUENCE + SAMPLES)
+    faults = sequence_faults(sequenced)
+    if faults:
+        raise BenchError("the sequence around the samples is wrong:\n" + "\n".join(faults))
+    print(f"selftest: PD fell once at {sequenced['pd_fall_us']:.3f} us, four windows of {WINDOW_US:.1f} us, "
+          f"done at {sequenced['done_us']:.3f} us", flush=True)
 
     # hold each channel from bench sources
     log, wall, cpu = ngspice(static_deck, folder)
     held = figures(log, [f"static_vo_ch{channel}" for channel in CHANNELS])
 
-    # compare them
-    selftest = {channel: sequenced[f"selftest_vo_ch{channel}"] for channel in CHANNELS}
+    # compare every sample with its static VO
+    selftest = {channel: {point: sequenced[f"selftest_vo_ch{channel}_{point}"] for point in POINTS}
+                for channel in CHANNELS}
     static = {channel: held[f"static_vo_ch{channel}"] for channel in CHANNELS}
-    error, channel = worst_error_mv(selftest, static)
+    error, channel, point = worst_error_mv(selftest, static)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"selftest: worst on channel {channel}", flush=True)
     for number in CHANNELS:
-        print(f"vo_ch{number} = {selftest[number]:.7f}")
+        samples = ", ".join(f"{point} {selftest[number][point]:.7f}" for point in POINTS)
+        print(f"selftest: channel {number} sampled at {samples} V, static {static[number]:.7f} V", flush=True)
+    print(f"selftest: worst at the {point} sample of channel {channel}", flush=True)
+    for number in CHANNELS:
+        worst = max(POINTS, key=lambda name: abs(selftest[number][name] - static[number]))
+        print(f"vo_ch{number} = {selftest[number][worst]:.7f}")
         print(f"static_vo_ch{number} = {static[number]:.7f}")
+    print(f"pd_fall_us = {sequenced['pd_fall_us']:.3f}")
     print(f"done_us = {sequenced['done_us']:.3f}")
     print(f"cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
     print(f"wall_s = {time.monotonic() - started:.1f}")

@@ -20,6 +20,13 @@ selftest_vo_ch3 = .1496
 selftest_vo_ch4 = 1.0402
 """
 NAMES = ["done_us"] + [f"selftest_vo_ch{channel}" for channel in (1, 2, 3, 4)]
+STARTUP = "Instance: asequencer   Message: WARNING: output scheduled with impossible delay (-9.00086e-09) at 1.00009e-08/0."
+
+# the sequence of a good run at tt
+SEQUENCE = {"vccd_level": 1.8, "pd_floor": 1.7998, "pd_falls": 1.0, "pd_fall_us": 21.752, "release_us": 20.005,
+            "valid_rises": 4.0, "valid_falls": 3.0, "done_rises": 1.0, "done_us": 840.951,
+            "start_ch1": 175.351, "start_ch2": 380.151, "start_ch3": 584.951, "start_ch4": 789.751,
+            "end_ch1": 226.551, "end_ch2": 431.351, "end_ch3": 636.151, "end_ch4": 840.951}
 
 
 def test_figures_reads_each_named_value():
@@ -48,22 +55,78 @@ def test_figures_refuses_an_empty_log():
         selftest.figures("", NAMES)
 
 
-@pytest.mark.parametrize("selftest_vo, static_vo, worst, channel", [
-    ({1: 0.1500, 2: 0.1609, 3: 0.1488, 4: 1.0400}, {1: 0.1500, 2: 0.1600, 3: 0.1500, 4: 1.0400}, 1.2, 3),
-    ({1: 0.1512, 2: 0.1609, 3: 0.1500, 4: 1.0400}, {1: 0.1500, 2: 0.1600, 3: 0.1500, 4: 1.0400}, 1.2, 1),
-    ({1: 0.1500, 2: 0.1600, 3: 0.1500, 4: 1.0393}, {1: 0.1502, 2: 0.1600, 3: 0.1500, 4: 1.0400}, 0.7, 4),
+@pytest.mark.parametrize("selftest_vo, static_vo, worst, channel, point", [
+    ({1: {"first": 0.1500, "middle": 0.1500, "last": 0.1500}, 2: {"first": 0.1609, "middle": 0.1600, "last": 0.1600},
+      3: {"first": 0.1500, "middle": 0.1488, "last": 0.1500}, 4: {"first": 1.0400, "middle": 1.0400, "last": 1.0400}},
+     {1: 0.1500, 2: 0.1600, 3: 0.1500, 4: 1.0400}, 1.2, 3, "middle"),
+    ({1: {"first": 0.1500, "middle": 0.1500, "last": 0.1512}, 2: {"first": 0.1600, "middle": 0.1609, "last": 0.1600},
+      3: {"first": 0.1500, "middle": 0.1500, "last": 0.1500}, 4: {"first": 1.0400, "middle": 1.0400, "last": 1.0400}},
+     {1: 0.1500, 2: 0.1600, 3: 0.1500, 4: 1.0400}, 1.2, 1, "last"),
+    ({1: {"first": 0.1500, "middle": 0.1500, "last": 0.1500}, 2: {"first": 0.1600, "middle": 0.1600, "last": 0.1600},
+      3: {"first": 0.1500, "middle": 0.1500, "last": 0.1500}, 4: {"first": 1.0393, "middle": 1.0398, "last": 1.0400}},
+     {1: 0.1502, 2: 0.1600, 3: 0.1500, 4: 1.0400}, 0.7, 4, "first"),
+    ({1: {"first": 0.6563, "middle": 0.6563, "last": 0.6563}, 2: {"first": 0.3400, "middle": 0.3400, "last": 0.3400},
+      3: {"first": 0.6563, "middle": 0.6563, "last": 0.6563}, 4: {"first": 0.7111, "middle": 0.7111, "last": 0.7111}},
+     {1: 0.6563, 2: 0.3400, 3: 0.1900, 4: 0.7111}, 466.3, 3, "first"),
 ])
-def test_worst_error_is_the_largest_magnitude_in_mv(selftest_vo, static_vo, worst, channel):
-    print(f"comparing {selftest_vo} with {static_vo}, expecting {worst} mV on channel {channel}")
-    error, found = selftest.worst_error_mv(selftest_vo, static_vo)
+def test_worst_error_is_the_largest_magnitude_in_mv(selftest_vo, static_vo, worst, channel, point):
+    print(f"comparing {selftest_vo} with {static_vo}, expecting {worst} mV at the {point} sample of channel {channel}")
+    error, found_channel, found_point = selftest.worst_error_mv(selftest_vo, static_vo)
     assert error == pytest.approx(worst, abs=1e-9)
-    assert found == channel
+    assert (found_channel, found_point) == (channel, point)
 
 
 def test_worst_error_needs_every_channel():
     print("comparing with channel 4 missing from the static run")
+    samples = {channel: {"first": 0.15, "middle": 0.15, "last": 0.15} for channel in (1, 2, 3, 4)}
     with pytest.raises(KeyError):
-        selftest.worst_error_mv({1: 0.15, 2: 0.15, 3: 0.15, 4: 1.04}, {1: 0.15, 2: 0.15, 3: 0.15})
+        selftest.worst_error_mv(samples, {1: 0.15, 2: 0.15, 3: 0.15})
+
+
+def test_sequence_of_a_good_run_passes():
+    print("checking the sequence of a good run")
+    assert selftest.sequence_faults(SEQUENCE) == []
+
+
+@pytest.mark.parametrize("change, fault", [
+    ({"pd_floor": 1.55}, "PD fell"),
+    ({"vccd_level": 1.95, "pd_floor": 1.70}, "PD fell"),
+    ({"pd_falls": 0.0}, "pd_falls"),
+    ({"pd_falls": 2.0}, "pd_falls"),
+    ({"pd_falls": 1.5}, "pd_falls"),
+    ({"valid_rises": 8.0}, "valid_rises"),
+    ({"valid_falls": 4.0}, "valid_falls"),
+    ({"done_rises": 2.0}, "done_rises"),
+    ({"done_us": 431.351}, "done"),
+    ({"done_us": 839.451}, "done"),
+    ({"done_us": 841.101}, "done"),
+    ({"pd_fall_us": 21.552}, "wake-up"),
+    ({"end_ch2": 482.551}, "window 2"),
+    ({"end_ch2": 405.751}, "window 2"),
+    ({"start_ch1": 226.551, "end_ch1": 175.351}, "window 1"),
+    ({"start_ch3": 584.751, "end_ch3": 635.951}, "start of window 2 to 3"),
+    ({"start_ch1": 72.951}, "window 1"),
+])
+def test_sequence_faults_are_caught(change, fault):
+    print(f"checking a sequence with {change}, expecting a fault on {fault!r}")
+    faults = selftest.sequence_faults({**SEQUENCE, **change})
+    assert any(fault in line for line in faults), faults
+
+
+def test_sequence_needs_every_figure():
+    print("checking a sequence with the PD fall missing")
+    values = dict(SEQUENCE)
+    del values["pd_fall_us"]
+    with pytest.raises(KeyError):
+        selftest.sequence_faults(values)
+
+
+def test_sequence_figures_are_read_from_a_log():
+    print("reading a log with every figure of the sequence")
+    log = "".join(f"{name} = {value:.10e}\n" for name, value in SEQUENCE.items())
+    assert selftest.sequence_faults(selftest.figures(log, selftest.SEQUENCE)) == []
+    with pytest.raises(selftest.BenchError, match="not printed: end_ch4"):
+        selftest.figures(log.replace("end_ch4", "end_ch"), selftest.SEQUENCE)
 
 
 def test_cosim_startup_warning_alone_is_accepted():
@@ -76,10 +139,29 @@ def test_cosim_startup_warning_alone_is_accepted():
     "Instance: asequencer   Message: Warning: mismatched XSPICE/co-simulator input counts: 2/0.",
     "Instance: asequencer   Message: Warning: mismatched XSPICE/co-simulator output counts: 5/6.",
     "Instance: asequencer   Message: WARNING: output scheduled with impossible delay (-2e-12) at 2.0e-04/0.",
+    STARTUP,
 ])
 def test_cosim_faults_are_caught(line):
-    print(f"checking a log with {line!r}")
+    print(f"checking a log with {line!r} after the startup warning")
     assert selftest.cosim_faults(SELFTEST_LOG + line + "\n") == [line]
+
+
+@pytest.mark.parametrize("line", [
+    "Instance: asequencer   Message: WARNING: output scheduled with impossible delay (-9e-09) at 2.1e-08/0.",
+    "Instance: asequencer   Message: WARNING: output scheduled with impossible delay (-5e-07) at 9e-07/0.",
+    "Instance: asequencer   Message: WARNING: output scheduled with impossible delay (-1.1e-08) at 1e-08/0.",
+    "Instance: asequencer   Message: WARNING: output scheduled with impossible delay (1.1e-08) at 1e-08/0.",
+])
+def test_cosim_late_or_long_warning_alone_is_caught(line):
+    print(f"checking a log whose only warning is {line!r}")
+    log = SELFTEST_LOG.replace(STARTUP + "\n", "") + line + "\n"
+    assert selftest.cosim_faults(log) == [line]
+
+
+def test_cosim_two_startup_warnings_are_caught():
+    print("checking a log with the startup warning twice")
+    second = "Instance: asequencer   Message: WARNING: output scheduled with impossible delay (-8e-09) at 1.2e-08/0."
+    assert selftest.cosim_faults(SELFTEST_LOG + second + "\n") == [second]
 
 
 def test_compose_drops_the_listed_cells(tmp_path):
