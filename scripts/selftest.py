@@ -97,8 +97,10 @@ def sequence_faults(values):
             faults.append(f"{name} is {values[name]:g}, not {expected}")
 
     # time the wake-up, the windows and done
-    spans = [("wake-up before window 1", values["start_ch1"] - values["pd_fall_us"], WAKE_US),
-             ("done", values["done_us"], DONE_US)]
+    # The deck prints a PD fall time of -1 s when PD never fell, so the wake-up is timed only after one fall.
+    spans = [("done", values["done_us"], DONE_US)]
+    if edge_count(values["pd_falls"]) == 1:
+        spans.append(("wake-up before window 1", values["start_ch1"] - values["pd_fall_us"], WAKE_US))
     for channel in CHANNELS:
         spans.append((f"window {channel}", values[f"end_ch{channel}"] - values[f"start_ch{channel}"], WINDOW_US))
     for channel in CHANNELS[1:]:

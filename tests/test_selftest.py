@@ -113,6 +113,12 @@ def test_sequence_faults_are_caught(change, fault):
     assert any(fault in line for line in faults), faults
 
 
+def test_sequence_without_a_pd_fall_skips_the_wake_up():
+    print("checking a sequence in which PD never fell")
+    faults = selftest.sequence_faults({**SEQUENCE, "pd_floor": 0.0, "pd_falls": 0.0, "pd_fall_us": -1e6})
+    assert [line.split()[0] for line in faults] == ["PD", "pd_falls"], faults
+
+
 def test_sequence_needs_every_figure():
     print("checking a sequence with the PD fall missing")
     values = dict(SEQUENCE)
