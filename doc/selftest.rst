@@ -9,16 +9,17 @@ Operation
 ---------
 
 While ``rst_n`` is low the sequencer holds PD high, so the macro stays powered down. Release
-``rst_n`` once VDD and VCCD are up. PD falls on the third clock edge after the release, and SEL then
-steps through 00, 01, 10 and 11 (sensors 1 to 3, then the check resistor), with a dwell of 2048
-clocks on each channel. ``vo_valid`` is high in the last 512 clocks of every dwell, and you should
-take your VO sample inside that window. The first dwell contains the wake-up and every later one a
-channel change, so VO is not valid earlier in a dwell.
+``rst_n`` once VDD and VCCD are up. The release is synchronised over two clocks and PD is then held
+for 16 more, so PD falls on the 18th rising clock edge after the release. SEL then steps through 00,
+01, 10 and 11 (sensors 1 to 3, then the check resistor), with a dwell of 2048 clocks on each channel.
+``vo_valid`` is high in the last 512 clocks of every dwell, and you should take your VO sample inside
+that window. The first dwell contains the wake-up and every later one a channel change, so VO is not
+valid earlier in a dwell.
 
 At the end of the fourth dwell ``done`` rises. PD stays low and SEL stays at 11, so the check channel
 remains connected and ``vo_valid`` stays high until the next reset. TEST is held low throughout, so
-the self-test never enters test mode. At 10 MHz the self-test takes 819.2 us from PD falling to
-``done``.
+the self-test never enters test mode. At 10 MHz PD falls 1.7 to 1.8 us after the release, and ``done``
+rises 819.2 us after PD falls.
 
 Wiring
 ------
@@ -67,25 +68,57 @@ folder and writes the absolute path of the compiled file into the deck. The 10 M
 ``rst_n`` is released at 20 us, after the 2 us supply ramps. Each output passes a ``dac_bridge`` at
 the VCCD level with 1 ns edges, and PD, TEST, SEL1 and SEL0 then pass a kit ``buf_2`` on VCCD and the
 bench's 1 kohm into the pins. The buffer is cut from the kit's sky130hd netlist at run time. TRIM is at
-code 4 from bench sources, the dose is 0, and VO drives 10 pF with 10 Mohm.
+code 4 from bench sources, and VO drives 10 pF with 10 Mohm. Sensors 1, 2 and 3 are set to 0, 118.9
+and 356.7 krad through their dose sources. The sensors then read about 160 mV or more apart, and the
+check channel at least 21 mV from sensor 1 (at slow), so a channel read out of turn shows in
+``error_mv``.
 
-VO is sampled in the middle of each ``vo_valid`` window, 256 clocks after ``vo_valid`` rises. The
-fourth window ends where ``done`` rises. At each sample the bench also checks that PD is low and that
-the SEL pins read that channel. A second deck holds PD and SEL on each channel from bench sources,
-lowers PD at 10 us and takes VO as its mean from 290 to 300 us. The figure ``error_mv`` is the worst
-\|VO(self-test) - VO(static)\| over the four channels, and the row ``selftest_agreement`` holds it at
-1.0 mV or less at every corner.
+Before it samples VO the bench checks the sequence at the macro's pins. Every time is taken where the
+signal crosses VCCD/2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Required at 10 MHz
+   * - PD from 2 us to the release of ``rst_n``
+     - at least VCCD - 0.2 V
+   * - Falls of PD
+     - exactly one
+   * - Rises and falls of ``vo_valid``, rises of ``done``
+     - 4, 3 and 1
+   * - PD fall to the first ``vo_valid`` rise
+     - 153.6 +- 0.1 us
+   * - Each ``vo_valid`` window (the fourth ends where ``done`` rises)
+     - 51.2 +- 0.1 us
+   * - Start of one window to the start of the next
+     - 204.8 +- 0.1 us
+   * - ``done`` rise
+     - 840.95 +- 0.1 us
+
+VO is sampled three times in each window: at its first clock edge (100 ns after ``vo_valid`` rises),
+in its middle and at its last clock edge (100 ns before it ends). At every sample the bench also
+checks that PD is low and that the SEL pins read that channel. A second deck, with the same doses,
+holds PD and SEL on each channel from bench sources, lowers PD at 10 us and takes VO as its mean from
+290 to 300 us. The figure ``error_mv`` is the worst \|VO(self-test) - VO(static)\| over the twelve
+samples, and the row ``selftest_agreement`` holds it at 1.0 mV or less at every corner.
 
 The run prints no figure, and the bench fails, when a measure fails, a window is missing, the pins do
-not match the channel, ``done`` never rises, or ``d_cosim`` reports a problem. The problems include a
-compiled file that cannot be opened and a port count that does not match. Any other message from the
-sequencer also fails the run, except the one warning of an impossible delay in the first microsecond,
-which ``d_cosim`` prints as Icarus reports the reset state of its outputs.
+not match the channel, a check of the sequence fails or ``d_cosim`` reports a problem. The problems
+include a compiled file that cannot be opened and a port count that does not match. Any other message
+from the sequencer also fails the run, except one warning of an impossible delay of at most 10 ns in
+the first 20 ns, which ``d_cosim`` prints as Icarus reports the reset state of its outputs. A second
+such warning fails the run.
 
 Results
 -------
 
-.. list-table:: ``signoff sim signoff/alamon.toml selftest`` at each corner on the tree of commit 4e4f771, with tid_sensors, kelvin_mux and pad_pair extracted and the other blocks as schematics
+The runs below were made with ``signoff sim signoff/alamon.toml selftest --corner C`` on the tree of
+commit 82a199a, with tid_sensors, kelvin_mux and pad_pair extracted and mirror, ota, buffer and ctrl
+as schematics. The corner slow is ss at VDD 3.0 V, VCCD 1.6 V and 0 C, and fast is ff at VDD 3.6 V,
+VCCD 1.95 V and 70 C. VO is the sample furthest from the static run in each window.
+
+.. list-table:: Self-test against the static run
    :header-rows: 1
 
    * - Corner
@@ -94,53 +127,78 @@ Results
      - VO, channel 3 (V)
      - VO, channel 4 (V)
      - error_mv (mV)
+     - PD fall (us)
      - ``done`` (us)
      - Wall (s)
      - CPU (s)
    * - tt
-     - 0.6563
-     - 0.6563
-     - 0.6563
-     - 0.7111
-     - 0.0017
-     - 839.45
-     - 169
-     - 150
-   * - slow
-     - 0.5921
-     - 0.5921
-     - 0.5921
-     - 0.5710
-     - 0.0014
-     - 839.45
-     - 180
-     - 158
-   * - fast
-     - 0.7275
-     - 0.7275
-     - 0.7275
-     - 0.8682
-     - 0.0010
-     - 839.45
-     - 144
+     - 0.6562709
+     - 0.3402257
+     - 0.1811958
+     - 0.7111019
+     - 0.0023
+     - 21.752
+     - 840.952
+     - 139
      - 121
+   * - slow
+     - 0.5920844
+     - 0.2760426
+     - 0.1170379
+     - 0.5710108
+     - 0.0021
+     - 21.752
+     - 840.952
+     - 125
+     - 107
+   * - fast
+     - 0.7275011
+     - 0.4114508
+     - 0.2524170
+     - 0.8681824
+     - 0.0012
+     - 21.752
+     - 840.952
+     - 127
+     - 109
 
-The largest difference is 1.7 uV, on sensor 3 at tt, against the 1.0 mV of the row. By the middle of
-the window the channel changes and the buffered edges have left less than 2 uV in VO. ``done`` rises
-at 839.45 us, about 20 us of reset, three clocks of release and 8192 clocks of dwell.
+The largest difference is 2.3 uV, at the first sample of sensor 1 at tt, against the 1.0 mV of the
+row. The three samples of a window differ from each other by less than 2 uV at every corner, so VO has
+settled by the first clock of the window. Every check of the sequence passed at each corner. With the
+release at 20.005 us, PD falls at 21.752 us, on the 18th clock edge, and the four windows start at
+175.35, 380.15, 584.95 and 789.75 us.
 
-The wall time is that of the whole ``signoff sim`` command, including about 20 s of extraction and
-setup. The CPU time is that of the bench's script, from the Icarus build to the last figure, measured
-from outside ngspice. The runs at tt and slow shared the machine with each other, and the run at fast
-ran alone. The sequenced run takes 54 to 65 s of CPU at each corner and the four static runs the rest,
-so the bench adds about 7 minutes of CPU to CI over the three corners, run side by side with the other
-benches.
+The wall time is that of the whole ``signoff sim`` command, including about 17 s of setup. The CPU
+time is that of the bench's script, from the Icarus build to the last figure, measured from outside
+ngspice. The runs at slow and fast ran side by side and the one at tt ran by itself, on a machine
+shared with other work. The sequenced run takes 51 to 52 s of CPU at each corner and the four static runs the
+rest, so the bench adds about 6 minutes of CPU to CI over the three corners.
+
+The same command exits with 1 at tt, with no figure, on each of these changes to the sequencer. Each
+run was made on a copy of the tree of commit 82a199a.
+
+.. list-table:: Broken sequencers at tt
+   :header-rows: 1
+
+   * - Change
+     - Checks that failed
+   * - Dwell counter one bit short (``tests/faults/dwell_short.patch``)
+     - Every window 25.6 us, window starts 102.4 us apart, wake-up 76.8 us, ``done`` at 431.352 us
+   * - ``vo_valid`` high in the first half of each dwell
+     - 5 rises and 4 falls of ``vo_valid``, windows 1 to 3 of 102.4 us, the first opening as PD falls
+   * - PD reset to 0
+     - PD at 0 V before the release, no PD fall, ``done`` at 839.352 us
+
+A copy in which the SEL order was changed to 00, 10, 01 and 11 and the pin check was taken out of the
+deck gave ``error_mv`` of 159.03 mV at tt, so the row fails on the doses alone. With ``vo_valid``
+high in the first half of each dwell and the checks of the sequence taken out of the script,
+``error_mv`` was 656.26 mV at the first sample of channel 1, where VO had not yet left 0 V.
 
 Not run
 -------
 
-The bench runs at 0 krad, trim code 4 and a 10 MHz clock only. A 1 MHz clock makes every dwell ten
-times longer. It does not apply mismatch, does not cross the supply and temperature ranges beyond the
+The bench runs at one set of doses, trim code 4 and a 10 MHz clock only. A 1 MHz clock makes every
+dwell ten times longer. It does not apply mismatch, does not cross the supply and temperature ranges beyond the
 three corners, and never enters test mode. The sequencer runs as RTL with no gate delays, so its own
 timing is covered by the flow's slack rows, not by this bench. A reset in the middle of a self-test,
 and a VCCD ramp while the sequencer runs, were not simulated.
