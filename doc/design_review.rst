@@ -3,8 +3,9 @@ Design review
 
 The macro's architecture was reviewed before any circuit was sized, by working concrete cases
 through it at the worst corner, and again after the first macro was built and after each change to
-its architecture. The table keeps each fault that held, how the design answers it, and the bench or
-run that shows the answer. Severity is blocker (the macro cannot meet its function), major (a row
+its architecture. The model, the sequencer with its benches and flow, and the self-test run were
+reviewed the same way once built. The table keeps each fault that held, how the design answers it,
+and the bench or run that shows the answer. Severity is blocker (the macro cannot meet its function), major (a row
 of the specification is missed) or minor (a margin or a figure of the model is at risk).
 
 .. list-table::
@@ -302,3 +303,38 @@ scratch run where none was kept).
      - minor
      - ``doc/sequencer.rst`` rewritten for the three points.
      - Reading the page.
+   * - 35
+     - Self-test: VO was read only in the middle of each ``vo_valid`` window, so a sequencer that
+       opened the window as PD fell, while VO was near 0 V, still passed (0.026 mV).
+     - minor
+     - VO is read at the first clock, the middle and the last clock of every window, and the worst
+       of the twelve readings is held against the static run.
+     - ``selftest`` at every corner; the early-window sequencer exits 1.
+   * - 36
+     - Self-test: nothing around the readings was checked, so the short-dwell fault (``done`` at
+       431 us) and a sequencer that never powered the macro down both passed.
+     - minor
+     - The run requires PD high until the release with exactly one fall, 51.2 us windows 204.8 us
+       apart, the first window 153.6 us after PD falls and ``done`` at 840.95 us, each within
+       0.1 us, at 10 MHz.
+     - ``selftest``; ``tests/test_selftest.py`` (17 broken sequences).
+   * - 37
+     - Self-test: at 0 krad sensors 1 to 3 read the same VO within 2 uV, so a sensor read out of
+       order was seen only by the SEL pin check.
+     - minor
+     - Both self-test decks give the sensors 0, 118.9 and 356.7 krad. A swapped order now reads
+       159 mV off.
+     - ``selftest`` with the pin check removed on a swapped sequencer.
+   * - 38
+     - Self-test page out of date after the sequencer's held power-down, and CI's time with the
+       self-test not stated.
+     - minor
+     - ``doc/selftest.rst`` rewritten from runs of the current tree; CI's time is in the README.
+     - Reading the page; ``.ci/run`` prints its time.
+   * - 39
+     - Self-test: the script let through any number of d_cosim "impossible delay" warnings while
+       the page spoke of one.
+     - minor
+     - One warning at 20 ns or earlier with a delay of 10 ns or less is accepted, and nothing more.
+     - ``tests/test_selftest.py`` (two warnings, a late one, a long one).
+
