@@ -7,9 +7,11 @@ vdd vdd 0 pwl(0 0 2u {vdd})
 vccd vccd 0 pwl(0 0 2u {vccd})
 
 * wake at 10 us on channel 1, then steps 1 to 2, 2 to 3, 3 to 4 and 4 to 1 every 80 us;
-* TEST from 430 to 480 us and PD from 560 to 600 us while channel 1 is read
+* TEST from 430 to 480 us and again from 481.5 to 520 us, and PD from 560 to 600 us, while
+* channel 1 is read
 v_pd pd_source 0 pwl(0 0 2u {vccd} 10u {vccd} 10.01u 0 560u 0 560.01u {vccd} 600u {vccd} 600.01u 0)
-v_test test_source 0 pwl(0 0 430u 0 430.01u {vccd} 480u {vccd} 480.01u 0)
+v_test test_source 0 pwl(0 0 430u 0 430.01u {vccd} 480u {vccd} 480.01u 0 481.5u 0 481.51u {vccd} 520u {vccd}
++ 520.01u 0)
 v_sel0 sel0_source 0 pwl(0 0 110u 0 110.01u {vccd} 190u {vccd} 190.01u 0 270u 0 270.01u {vccd}
 + 350u {vccd} 350.01u 0)
 v_sel1 sel1_source 0 pwl(0 0 190u 0 190.01u {vccd} 350u {vccd} 350.01u 0)
@@ -17,8 +19,9 @@ v_trim2 trim2_source 0 pwl(0 0 2u {vccd})
 v_trim1 trim1_source 0 0
 v_trim0 trim0_source 0 0
 
-* tester, forcing only while TEST is high: 2.5 uA from 100 Mohm and 100 pF, sense into 10 Mohm and 100 pF
-i_force 0 atb_force pwl(0 0 430u 0 430.01u 2.5u 480u 2.5u 480.01u 0)
+* tester, forcing from the first TEST entry to the last exit: 2.5 uA from 100 Mohm and 100 pF,
+* sense into 10 Mohm and 100 pF
+i_force 0 atb_force pwl(0 0 430u 0 430.01u 2.5u 520u 2.5u 520.01u 0)
 r_force atb_force 0 100meg
 c_force atb_force 0 100p
 r_sense atb_sense 0 10meg

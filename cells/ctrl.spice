@@ -182,7 +182,7 @@ xchannel3 select3 gate3 flag_b FS3 FSB3 G3 GB3 ZG3 ZS3 force3_on_b gate3_on_b VD
 xchannel4 select4 gate4 flag_b FS4 FSB4 G4 GB4 ZG4 ZS4 force4_on_b gate4_on_b VDD VSS ctrl_channel
 
 * tester switches, one step after the gate park
-xtest_delay test_active test_delayed flag_b VDD VSS ctrl_delay_stage
+xtest_delay test_active test_delayed test_active VDD VSS ctrl_delay_stage
 xtest_on test_active test_delayed test_on_b VDD VSS ctrl_nand2
 xtest_drive test_on_b TT VDD VSS ctrl_slow_driver
 xtest_drive_b TT TTB VDD VSS ctrl_slow_driver
@@ -198,8 +198,26 @@ xactive_delay2 active1 active2 flag_b VDD VSS ctrl_delay_stage
 xactive_delay3 active2 active3 flag_b VDD VSS ctrl_delay_stage
 xactive_delay4 active3 active4 flag_b VDD VSS ctrl_delay_stage
 xclamp active active4 clamp VDD VSS ctrl_nor2
-xclamp_invert clamp clamp_b VDD VSS ctrl_inverter
-xclamp_drive_p PARK clamp_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ closes over about 4 us
+
+* test entry window
+* The clamps also close for ten steps from TEST entry, so every sensor terminal is held while the
+* tester switches join the force bus to the tester's pad. TEST falling clears the chain at once, so
+* a quick return to test mode gets a whole window again.
+xwindow_delay1 test_active window1 test_active VDD VSS ctrl_delay_stage
+xwindow_delay2 window1 window2 test_active VDD VSS ctrl_delay_stage
+xwindow_delay3 window2 window3 test_active VDD VSS ctrl_delay_stage
+xwindow_delay4 window3 window4 test_active VDD VSS ctrl_delay_stage
+xwindow_delay5 window4 window5 test_active VDD VSS ctrl_delay_stage
+xwindow_delay6 window5 window6 test_active VDD VSS ctrl_delay_stage
+xwindow_delay7 window6 window7 test_active VDD VSS ctrl_delay_stage
+xwindow_delay8 window7 window8 test_active VDD VSS ctrl_delay_stage
+xwindow_delay9 window8 window9 test_active VDD VSS ctrl_delay_stage
+xwindow_delay10 window9 window_end test_active VDD VSS ctrl_delay_stage
+xwindow_end_invert window_end window_end_b VDD VSS ctrl_inverter
+xwindow window_end_b test_active window_b VDD VSS ctrl_nand2
+xwindow_invert window_b window VDD VSS ctrl_inverter
+xclamp_invert clamp window clamp_b VDD VSS ctrl_nor2
+xclamp_drive_p PARK clamp_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=5 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ closes over about 1 us, within the first steps of the test window
 xclamp_drive_n PARK clamp_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ opens over about 0.8 us, so the clamps return their channel charge to VSS
 xclamp_hold PARK VDD sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ 1.6 pF, about twenty times the other load on PARK, so PARK tracks a fast VDD ramp closely
 

@@ -337,4 +337,21 @@ scratch run where none was kept).
      - minor
      - One warning at 20 ns or earlier with a delay of 10 ns or less is accepted, and nothing more.
      - ``tests/test_selftest.py`` (two warnings, a late one, a long one).
+   * - 40
+     - Test-entry window (reviewed before it was built): a window made from delay stages that pass
+       both edges comes late on a quick return to test mode, because the chain still holds the
+       last entry. With TEST low for 1.5 us the tester switch was half on before PARK rose, and S4
+       reached -65.1 mV at the fast corner (-56.6 mV at the slow corner, 3 us gap).
+     - major
+     - TEST falling clears the window chain and the tester switches' own delay at once, so every
+       entry gets the whole window. The prototype gave -3.8 and -5.9 mV in the same cases.
+     - ``modes`` now returns to TEST 1.5 us after leaving it.
+   * - 41
+     - Test-entry window: the clamps pull the pad down with the bus, so the first test-mode
+       reading settles later (333 us against 321 us to 1 mV at slow and fast), and charge the
+       tester has put on its pad is thrown away.
+     - minor
+     - The tester waits 400 us on the first channel, which still holds; ``doc/tester.rst`` gives
+       the new time.
+     - ``testmode`` prints each channel's settling.
 

@@ -214,3 +214,16 @@ within about 60 ns of its threshold, so the bus falls from 1.56 V to 0.2 V in th
 slope of TT. The third attempt closes the force switches through drivers that pull up through an
 L = 20 um device, so a force switch closes over about 200 ns and opens at once. The PD exit dip went
 away, and the row read -84.0 mV, now all at TEST entry (S4 -84 mV, S2 and S3 -58 to -60 mV).
+
+The fourth attempt changed the TEST entry and was reviewed before it was built. For ten delay steps
+from TEST entry (about 2.8 us at the fast corner and 4.6 us at the slow corner) ``ctrl`` closes the
+sensor clamps, so every source and gate is held at VSS while the tester switches join the bus to
+the pad. The clamps pull the selected source and the bus down with them, and the tester's current
+charges them again after the window. The review found that a window made from delay stages that
+pass both edges comes late on a quick return to test mode (S4 -65.1 mV with TEST low for 1.5 us), so
+TEST falling now clears the window chain and the tester switches' own delay at once, and the
+``modes`` bench returns to TEST 1.5 us after leaving it. PARK, which now carries 1.6 pF, closes
+through a stronger pull-up, over about 1 us. The row then read -48.9 mV at the fast corner and
+-46.3 mV at the slow corner, the selected gate at the return to TEST, against the limit of -50 mV.
+The first test-mode reading settles within 1 mV in 333 us instead of 321 us.
+

@@ -33,10 +33,11 @@ the buffer are off, VO is not valid, and the selected channel is joined to the p
 gate is parked at VSS, and its source is joined to ATB_FORCE and, on a separate path, to ATB_SENSE.
 
 #. Enter test mode and select channel 1. Start forcing 2.5 uA.
-#. Wait 400 us, then read ATB_SENSE. Both tester capacitors start empty, and the first reading
-   settles within 1 mV in 321 us at the worst corner.
+#. Wait 400 us, then read ATB_SENSE. Both tester capacitors start empty, and the sensor clamps hold
+   the pad at VSS for the first few microseconds of test mode, so the first reading settles within
+   1 mV in 333 us at the worst corner.
 #. Select channels 2 and 3 in turn, wait 50 us after each step and read ATB_SENSE. These channels
-   settled within 1 mV in 11.6 us at most, because the tester's capacitors are already near the
+   settled within 1 mV in 34 us at most, because the tester's capacitors are already near the
    reading.
 #. Select channel 4 (R4), wait 600 us and read ATB_SENSE. The check resistor of about 0.66 Mohm with
    the tester's 100 pF is the slowest node, and it settled within 1 mV in 526 us.
@@ -53,26 +54,26 @@ gate is parked at VSS, and its source is joined to ATB_FORCE and, on a separate 
      - Later sensors (us)
      - R4 (us)
    * - tt, 3.3 V, 27 C
-     - 1.7051
+     - 1.7050
      - 1.5494
      - 0.272
-     - 320
-     - 1.2
+     - 332
+     - 1.4
      - 526
    * - slow, 3.0 V, 0 C
      - 1.7725
      - 1.6743
      - 0.320
-     - 321
-     - 11.6
-     - 512
+     - 333
+     - 33.9
+     - 513
    * - fast, 3.6 V, 70 C
-     - 1.6315
+     - 1.6314
      - 1.4089
      - 0.246
-     - 321
-     - 1.1
-     - 526
+     - 332
+     - 1.2
+     - 525
 
 The times are from the channel step to the last moment ATB_SENSE is more than 1 mV from the
 reading that ends the channel's window. The ATB_SENSE error is the difference between the pad and
