@@ -117,12 +117,16 @@ tree of commit b0a7e29).
      - 63.3
      - 51.7
    * - ff, 3.0 V, 70 C, high
-     - STAB3_LOOP
-     - STAB3_BUFFER
+     - no figure (67.3 on every case that held)
+     - 66.2
 
-The other five crossings of the stability bench were not run. The buffer's margin is lowest
-where its load pole moves in most, hot and at 3.0 V, and stays above the 50 deg of the
-specification at the crossings that were run.
+The other five crossings of the stability bench were not run. At ff, 3.0 V, 70 C with high
+passives the bench printed no loop margin, because two of its 24 operating points did not hold
+the loop: on the check channel at trim code 7 (both doses) the sense bus sat 18.2 mV from VREF and
+the loop gain was only 28.6 dB. R4 is at its high corner there, so I_F R4 leaves the gate bus near
+VSS, where the OTA's output sink leaves saturation (the open items output-headroom and
+ota-gain-low-output in ``signoff/pending``). Every other case held with at least 67.3 deg, and the
+buffer's margin was 66.2 deg or more.
 
 The wake-up is slowest at sf, 3.0 V, 70 C (69.2 us) and at ss, 3.0 V, 70 C (62.0 us), where VO at
 code 7 and 356.7 krad sits below 0.05 V. Both are inside 100 us and above the 60 us aim. The
