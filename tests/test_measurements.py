@@ -12,16 +12,22 @@ sys.path.insert(0, str(ROOT / "scripts"))
 from run_bench import run  # noqa: E402
 
 STANDIN = ROOT / "tests" / "cases" / "standin_readout.spice"
+SENSORS = ROOT / "tests" / "cases" / "standin_sensors.spice"
 SHIFT_HIGH = 0.5 * (1 - math.exp(-3))
 
 
 def standin_deck(tmp_path, bench, params="", fixture=None):
-    """Copy a bench beside a fixture whose readout is the stand-in, with extra .param lines."""
+    """Copy a bench beside a fixture whose readout is the stand-in, with extra .param lines.
+
+    The readout stand-in reads its gates from the sensor stand-in; any other fixture gets the real
+    sensors.
+    """
     benches = tmp_path / "benches"
     benches.mkdir()
     (tmp_path / "cells").symlink_to(ROOT / "cells")
-    for name in ("irradiated_sensors.spice", "bench_sources.spice"):
-        shutil.copy(ROOT / "benches" / name, benches)
+    shutil.copy(ROOT / "benches" / "bench_sources.spice", benches)
+    sensors = SENSORS if fixture is None else ROOT / "benches" / "irradiated_sensors.spice"
+    shutil.copy(sensors, benches / "irradiated_sensors.spice")
     macro = (ROOT / "benches" / "macro_bench.spice").read_text()
     assert ".include ../cells/readout.spice" in macro
     macro = macro.replace(".include ../cells/readout.spice", fixture or f".include {STANDIN}")

@@ -1,6 +1,6 @@
 * readout stand-in with known answers
-* Each sensor gate is held at 0.65 V less its dose shift times (1 + gain_k), plus code7_gain while TRIM0 is
-* high, every source at 2.4 V,
+* Each sensor reads its gate (0.65 V less the dose shift from standin_sensors.spice) with the shift
+* scaled by (1 + gain_k), plus code7_gain while TRIM0 is high, every source at 2.4 V,
 * VO follows the selected gate plus offset_k and ATB_SENSE sits offset_k above 2.4 V. VO is 0 while PD is
 * high and wakes with a first-order step of time constant tau_k from the moment PD falls, or never powers
 * down at all with never_off=1. The supply draws active_k on channel k, pd_current in power-down and
@@ -15,13 +15,13 @@ vsource1 F1 VSS 2.4
 vsource2 F2 VSS 2.4
 vsource3 F3 VSS 2.4
 vsource4 F4 VSS 2.4
-bgate1 G1 VSS v = 0.65 - (1 + gain1 + (v(TRIM0) > 0.9 ? code7_gain : 0))*{0.5*(1 - exp(-dose/118.9))}
-bgate2 G2 VSS v = 0.65 - (1 + gain2 + (v(TRIM0) > 0.9 ? code7_gain : 0))*{0.5*(1 - exp(-dose/118.9))}
-bgate3 G3 VSS v = 0.65 - (1 + gain3 + (v(TRIM0) > 0.9 ? code7_gain : 0))*{0.5*(1 - exp(-dose/118.9))}
+bread1 read1 VSS v = v(G1) - (gain1 + (v(TRIM0) > 0.9 ? code7_gain : 0))*(0.65 - v(G1))
+bread2 read2 VSS v = v(G2) - (gain2 + (v(TRIM0) > 0.9 ? code7_gain : 0))*(0.65 - v(G2))
+bread3 read3 VSS v = v(G3) - (gain3 + (v(TRIM0) > 0.9 ? code7_gain : 0))*(0.65 - v(G3))
 vgate4 G4 VSS 0.74
 bselect channel VSS v = (v(SEL1) > 0.9 ? 2 : 0) + (v(SEL0) > 0.9 ? 1 : 0)
-bgate gate VSS v = v(channel) < 0.5 ? v(G1) + offset1 : v(channel) < 1.5 ? v(G2) + offset2 :
-+ v(channel) < 2.5 ? v(G3) + offset3 : v(G4) + offset4
+bgate gate VSS v = v(channel) < 0.5 ? v(read1) + offset1 : v(channel) < 1.5 ? v(read2) + offset2 :
++ v(channel) < 2.5 ? v(read3) + offset3 : v(G4) + offset4
 btau tau VSS v = v(channel) < 0.5 ? tau1 : v(channel) < 1.5 ? tau2 : v(channel) < 2.5 ? tau3 : tau4
 bawake awake VSS i = v(PD) < 0.9 ? -1u : 1k*v(awake)
 cawake awake VSS 1u
