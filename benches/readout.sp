@@ -6,11 +6,11 @@
 vdd vdd 0 pwl(0 0 2u {vdd})
 vccd vccd 0 pwl(0 0 2u {vccd})
 
-* wake at 10 us, then 150 us on each channel
+* wake at 10 us, then 100 us on each channel, which settles within about 40 us
 v_pd pd_source 0 pwl(0 0 2u {vccd} 10u {vccd} 10.01u 0)
 v_test test_source 0 0
-v_sel0 sel0_source 0 pwl(0 0 160u 0 160.01u {vccd} 310u {vccd} 310.01u 0 460u 0 460.01u {vccd})
-v_sel1 sel1_source 0 pwl(0 0 310u 0 310.01u {vccd})
+v_sel0 sel0_source 0 pwl(0 0 110u 0 110.01u {vccd} 210u {vccd} 210.01u 0 310u 0 310.01u {vccd})
+v_sel1 sel1_source 0 pwl(0 0 210u 0 210.01u {vccd})
 v_trim2 trim2_source 0 pwl(0 0 2u {trim2*vccd})
 v_trim1 trim1_source 0 pwl(0 0 2u {trim1*vccd})
 v_trim0 trim0_source 0 pwl(0 0 2u {trim0*vccd})
@@ -51,11 +51,11 @@ foreach code 4 0 7
     alter @v.xsensors.vdose1[dc] = $&shift
     alter @v.xsensors.vdose2[dc] = $&shift
     alter @v.xsensors.vdose3[dc] = $&shift
-    tran 0.2u 610u 0 2u uic
-    meas tran vo_ch1 avg v(vo) from=150u to=159u
-    meas tran vo_ch2 avg v(vo) from=300u to=309u
-    meas tran vo_ch3 avg v(vo) from=450u to=459u
-    meas tran vo_ch4 avg v(vo) from=600u to=609u
+    tran 0.2u 410u 0 2u uic
+    meas tran vo_ch1 avg v(vo) from=100u to=109u
+    meas tran vo_ch2 avg v(vo) from=200u to=209u
+    meas tran vo_ch3 avg v(vo) from=300u to=309u
+    meas tran vo_ch4 avg v(vo) from=400u to=409u
     echo "progress: code $code, $krad krad, VO of channels 1 to 4: $&vo_ch1 $&vo_ch2 $&vo_ch3 $&vo_ch4 V"
     let const.vo_read[4*$run] = vo_ch1
     let const.vo_read[4*$run+1] = vo_ch2

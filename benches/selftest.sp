@@ -19,7 +19,7 @@ areset [reset_source] [reset_n] reset_bridge
 .model reset_bridge adc_bridge in_low=0.5 in_high=0.5
 
 * sequencer in Icarus
-* The script builds alamon_selftest.vvp in the run folder and writes its absolute path here.
+* The script builds alamon_selftest.vvp in the run folder, where ngspice runs.
 asequencer [clock reset_n] [pd_bit test_bit sel1_bit sel0_bit valid_bit done_bit] null sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["alamon_selftest.vvp"]
 

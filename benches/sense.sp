@@ -6,11 +6,11 @@
 vdd vdd 0 pwl(0 0 2u {vdd})
 vccd vccd 0 pwl(0 0 2u {vccd})
 
-* wake at 10 us, then 150 us on each sensor
+* wake at 10 us, then 100 us on each sensor, which settles within about 40 us
 v_pd pd_source 0 pwl(0 0 2u {vccd} 10u {vccd} 10.01u 0)
 v_test test_source 0 0
-v_sel0 sel0_source 0 pwl(0 0 160u 0 160.01u {vccd} 310u {vccd} 310.01u 0)
-v_sel1 sel1_source 0 pwl(0 0 310u 0 310.01u {vccd})
+v_sel0 sel0_source 0 pwl(0 0 110u 0 110.01u {vccd} 210u {vccd} 210.01u 0)
+v_sel1 sel1_source 0 pwl(0 0 210u 0 210.01u {vccd})
 v_trim2 trim2_source 0 pwl(0 0 2u {trim2*vccd})
 v_trim1 trim1_source 0 pwl(0 0 2u {trim1*vccd})
 v_trim0 trim0_source 0 pwl(0 0 2u {trim0*vccd})
@@ -50,15 +50,15 @@ foreach code 4 0 7
     alter @v.xsensors.vdose1[dc] = $&shift
     alter @v.xsensors.vdose2[dc] = $&shift
     alter @v.xsensors.vdose3[dc] = $&shift
-    tran 0.2u 460u 0 2u uic
+    tran 0.2u 310u 0 2u uic
 
     * VSG is taken at the readout gate, on the far side of the dose source
     let error = v(vref) - v(vo) - (v(s1) - v(g1))
-    meas tran error_ch1 avg error from=150u to=159u
+    meas tran error_ch1 avg error from=100u to=109u
     let error = v(vref) - v(vo) - (v(s2) - v(g2))
-    meas tran error_ch2 avg error from=300u to=309u
+    meas tran error_ch2 avg error from=200u to=209u
     let error = v(vref) - v(vo) - (v(s3) - v(g3))
-    meas tran error_ch3 avg error from=450u to=459u
+    meas tran error_ch3 avg error from=300u to=309u
     echo "progress: code $code, $krad krad, errors of sensors 1 to 3: $&error_ch1 $&error_ch2 $&error_ch3 V"
     let const.errors[3*$run] = error_ch1
     let const.errors[3*$run+1] = error_ch2

@@ -63,7 +63,8 @@ The ``selftest`` bench runs the sequencer's SystemVerilog in Icarus inside ngspi
 The wrapper ``rtl/alamon_selftest.sv`` gives the sequencer one input vector (clock, ``rst_n``) and
 one output vector (``pd``, ``test``, ``sel``, ``vo_valid``, ``done``), because ``d_cosim`` maps ports
 in declaration order. The script ``scripts/selftest.py`` compiles it with ``iverilog`` into the run
-folder and writes the absolute path of the compiled file into the deck. The 10 MHz clock comes from a
+folder, where ngspice runs, and the deck names the compiled file without a path. ngspice lowercases
+the deck, so an absolute path with capitals in it would not be found. The 10 MHz clock comes from a
 ``d_osc`` and stays an event node, so the analog solver only sees the edges of PD, TEST and SEL.
 ``rst_n`` is released at 20 us, after the 2 us supply ramps. Each output passes a ``dac_bridge`` at
 the VCCD level with 1 ns edges, and PD, TEST, SEL1 and SEL0 then pass a kit ``buf_2`` on VCCD and the

@@ -211,7 +211,9 @@ def main():
     model = f'sim_args=["{VVP}"]'
     if text.count(model) != 1:
         raise BenchError(f"selftest.sp must name the sequencer once as {model}")
-    selftest_deck.write_text(text.replace(model, f'sim_args=["{vvp}"]'))
+    # ngspice runs in the run folder, which holds the compiled file. The name stays relative,
+    # because ngspice lowercases the deck and would break a path with capitals in it.
+    selftest_deck.write_text(text)
     static_deck = folder / "selftest_static.sp"
     static_deck.write_text(compose(ROOT / "benches" / "selftest_static.sp", header, netlist))
 

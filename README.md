@@ -26,7 +26,11 @@ At wake-up the OTA and the buffer start from a preset: for 13 to 16 us after PD 
 stage stays cut from its supply while a replica of its output device sets the first stage's output
 to its balanced level. A channel change opens the old channel's gate switch and parks its gate in
 one edge, lets its source down through a weak park one delay step later, and only then connects
-the new channel. The mirror's output goes to a dump while no force switch is closed.
+the new channel. The mirror's output goes to a dump while no force switch is closed, and a force
+switch closes over about 200 ns. At TEST entry the sensor clamps hold every sensor terminal at VSS
+for ten delay steps while the tester switches join the force bus to the tester's pad. A self-test
+sequencer in SystemVerilog wakes the macro and steps through its four channels, and a model in
+Python predicts VO term by term from the blocks' own characterisation.
 
 | drawn block | picture |
 |---|---|
