@@ -1,69 +1,63 @@
 * alamon dose readout
-.param vdd=3.3 vccd=1.8 dose=0 trim2=1 trim1=0 trim0=0
+.param vdd=3.3 vccd=1.8 dose=0
 .include macro_bench.spice
 
 * supplies rise in 2 us
 vdd vdd 0 pwl(0 0 2u {vdd})
 vccd vccd 0 pwl(0 0 2u {vccd})
 
-* wake at 10 us, then 100 us on each channel, which settles within about 40 us
+* One wake-up at 10 us, then 28 readings of 100 us each, read in the last 10 us of each:
+*   slots 0 to 3    code 4, 0 krad,     channels 1 2 3 4
+*   slots 4 to 7    code 4, 118.9 krad, channels 4 3 2 1 (the dose steps at 410 us)
+*   slots 8 to 11   code 4, 356.7 krad, channels 1 2 3 4 (the dose steps at 810 us)
+*   slots 12 to 15  code 0, 356.7 krad, channels 4 3 2 1 (TRIM steps at 1210 us)
+*   slots 16 to 19  code 0, 0 krad,     channels 1 2 3 4 (the dose steps back at 1610 us)
+*   slots 20 to 23  code 7, 0 krad,     channels 4 3 2 1 (TRIM steps at 2010 us)
+*   slots 24 to 27  code 7, 356.7 krad, channels 1 2 3 4 (the dose steps at 2410 us)
+* Each step comes at the end of a slot, so a reading follows a channel change, a dose step or a
+* TRIM step by 90 us; a channel settles within about 40 us.
 v_pd pd_source 0 pwl(0 0 2u {vccd} 10u {vccd} 10.01u 0)
 v_test test_source 0 0
-v_sel0 sel0_source 0 pwl(0 0 110u 0 110.01u {vccd} 210u {vccd} 210.01u 0 310u 0 310.01u {vccd})
-v_sel1 sel1_source 0 pwl(0 0 210u 0 210.01u {vccd})
-v_trim2 trim2_source 0 pwl(0 0 2u {trim2*vccd})
-v_trim1 trim1_source 0 pwl(0 0 2u {trim1*vccd})
-v_trim0 trim0_source 0 pwl(0 0 2u {trim0*vccd})
+v_sel0 sel0_source 0 pwl(0 0 110u 0 110.01u {vccd} 210u {vccd} 210.01u 0 310u 0 310.01u {vccd}
++ 510u {vccd} 510.01u 0 610u 0 610.01u {vccd} 710u {vccd} 710.01u 0 910u 0 910.01u {vccd}
++ 1010u {vccd} 1010.01u 0 1110u 0 1110.01u {vccd} 1310u {vccd} 1310.01u 0 1410u 0 1410.01u {vccd}
++ 1510u {vccd} 1510.01u 0 1710u 0 1710.01u {vccd} 1810u {vccd} 1810.01u 0 1910u 0 1910.01u {vccd}
++ 2110u {vccd} 2110.01u 0 2210u 0 2210.01u {vccd} 2310u {vccd} 2310.01u 0 2510u 0 2510.01u {vccd}
++ 2610u {vccd} 2610.01u 0 2710u 0 2710.01u {vccd})
+v_sel1 sel1_source 0 pwl(0 0 210u 0 210.01u {vccd} 610u {vccd} 610.01u 0 1010u 0 1010.01u {vccd}
++ 1410u {vccd} 1410.01u 0 1810u 0 1810.01u {vccd} 2210u {vccd} 2210.01u 0 2610u 0 2610.01u {vccd})
+v_trim2 trim2_source 0 pwl(0 0 2u {vccd} 1210u {vccd} 1210.01u 0 2010u 0 2010.01u {vccd})
+v_trim1 trim1_source 0 pwl(0 0 2010u 0 2010.01u {vccd})
+v_trim0 trim0_source 0 pwl(0 0 2010u 0 2010.01u {vccd})
 
-.csparam vccd_level={vccd}
 .option method=gear
 .save v(vo)
 .control
 set num_threads=1
 
-* rows 0 to 2: trim code 4 at 0, 118.9 and 356.7 krad; rows 3 and 4: code 0; rows 5 and 6: code 7
+* the dose sources inside irradiated_sensors step over 1 us: 0.50 V [1 - exp(-D/118.9 krad)]
+let shift_118 = 0.5*(1 - exp(-1))
+let shift_356 = 0.5*(1 - exp(-356.7/118.9))
+alter @v.xsensors.vdose1[pwl] = [ 0 0 410u 0 411u $&shift_118 810u $&shift_118 811u $&shift_356 1610u $&shift_356 1611u 0 2410u 0 2411u $&shift_356 ]
+alter @v.xsensors.vdose2[pwl] = [ 0 0 410u 0 411u $&shift_118 810u $&shift_118 811u $&shift_356 1610u $&shift_356 1611u 0 2410u 0 2411u $&shift_356 ]
+alter @v.xsensors.vdose3[pwl] = [ 0 0 410u 0 411u $&shift_118 810u $&shift_118 811u $&shift_356 1610u $&shift_356 1611u 0 2410u 0 2411u $&shift_356 ]
+* rows of four channels: 0 to 2 code 4 at 0, 118.9 and 356.7 krad; 3 and 4 code 0 at 0 and
+* 356.7 krad; 5 and 6 code 7 at 0 and 356.7 krad
 let vo_read = vector(28)
-set run = 0
-foreach code 4 0 7
-  let trim2_level = 0
-  let trim1_level = 0
-  let trim0_level = 0
-  if $code = 4
-    let trim2_level = vccd_level
-    set doses = ( 0 118.9 356.7 )
-  end
-  if $code = 0
-    set doses = ( 0 356.7 )
-  end
-  if $code = 7
-    let trim2_level = vccd_level
-    let trim1_level = vccd_level
-    let trim0_level = vccd_level
-    set doses = ( 0 356.7 )
-  end
-
-  * alter the sources rather than the parameters, so the netlist is parsed once
-  alter @v_trim2[pwl] = [ 0 0 2u $&trim2_level ]
-  alter @v_trim1[pwl] = [ 0 0 2u $&trim1_level ]
-  alter @v_trim0[pwl] = [ 0 0 2u $&trim0_level ]
-  foreach krad $doses
-    let shift = 0.5*(1 - exp(-$krad/118.9))
-    alter @v.xsensors.vdose1[dc] = $&shift
-    alter @v.xsensors.vdose2[dc] = $&shift
-    alter @v.xsensors.vdose3[dc] = $&shift
-    tran 0.2u 410u 0 2u uic
-    meas tran vo_ch1 avg v(vo) from=100u to=109u
-    meas tran vo_ch2 avg v(vo) from=200u to=209u
-    meas tran vo_ch3 avg v(vo) from=300u to=309u
-    meas tran vo_ch4 avg v(vo) from=400u to=409u
-    echo "progress: code $code, $krad krad, VO of channels 1 to 4: $&vo_ch1 $&vo_ch2 $&vo_ch3 $&vo_ch4 V"
-    let const.vo_read[4*$run] = vo_ch1
-    let const.vo_read[4*$run+1] = vo_ch2
-    let const.vo_read[4*$run+2] = vo_ch3
-    let const.vo_read[4*$run+3] = vo_ch4
-    let next = $run + 1
-    set run = "$&next"
-  end
+tran 0.2u 2810u 0 2u uic
+set channels = ( 1 2 3 4 4 3 2 1 1 2 3 4 4 3 2 1 1 2 3 4 4 3 2 1 1 2 3 4 )
+set rows = ( 0 0 0 0 1 1 1 1 2 2 2 2 4 4 4 4 3 3 3 3 5 5 5 5 6 6 6 6 )
+set slot = 0
+foreach channel $channels
+  set row = $rows[1]
+  shift rows
+  let from = 100u + 100u*$slot
+  let to = from + 9u
+  meas tran vo_now avg v(vo) from=$&from to=$&to
+  let const.vo_read[4*$row + $channel - 1] = vo_now
+  echo "progress: slot $slot, row $row, channel $channel: VO $&vo_now V"
+  let next = $slot + 1
+  set slot = "$&next"
 end
 
 * print every channel at every dose of code 4

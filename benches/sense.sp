@@ -1,74 +1,60 @@
 * alamon sense error
-.param vdd=3.3 vccd=1.8 dose=0 trim2=1 trim1=0 trim0=0
+.param vdd=3.3 vccd=1.8 dose=0
 .include macro_bench.spice
 
 * supplies rise in 2 us
 vdd vdd 0 pwl(0 0 2u {vdd})
 vccd vccd 0 pwl(0 0 2u {vccd})
 
-* wake at 10 us, then 100 us on each sensor, which settles within about 40 us
+* One wake-up at 10 us, then fifteen readings of 100 us each, read in the last 10 us of each:
+*   slots 0 to 2    code 4,   0 krad,     sensors 1 2 3
+*   slots 3 to 5    code 4,   118.9 krad, sensors 3 2 1 (the dose steps at 310 us)
+*   slots 6 to 8    code 4,   356.7 krad, sensors 1 2 3 (the dose steps at 610 us)
+*   slots 9 to 11   code 0,   356.7 krad, sensors 3 2 1 (TRIM steps at 910 us)
+*   slots 12 to 14  code 7,   356.7 krad, sensors 1 2 3 (TRIM steps at 1210 us)
+* Each step comes at the end of a slot, so a reading follows a channel change, a dose step or a
+* TRIM step by 90 us; a channel settles within about 40 us. Codes 0 and 7 are read at 356.7 krad,
+* where the gate bus is lowest.
 v_pd pd_source 0 pwl(0 0 2u {vccd} 10u {vccd} 10.01u 0)
 v_test test_source 0 0
-v_sel0 sel0_source 0 pwl(0 0 110u 0 110.01u {vccd} 210u {vccd} 210.01u 0)
-v_sel1 sel1_source 0 pwl(0 0 210u 0 210.01u {vccd})
-v_trim2 trim2_source 0 pwl(0 0 2u {trim2*vccd})
-v_trim1 trim1_source 0 pwl(0 0 2u {trim1*vccd})
-v_trim0 trim0_source 0 pwl(0 0 2u {trim0*vccd})
+v_sel0 sel0_source 0 pwl(0 0 110u 0 110.01u {vccd} 210u {vccd} 210.01u 0
++ 410u 0 410.01u {vccd} 510u {vccd} 510.01u 0 710u 0 710.01u {vccd} 810u {vccd} 810.01u 0
++ 1010u 0 1010.01u {vccd} 1110u {vccd} 1110.01u 0 1310u 0 1310.01u {vccd} 1410u {vccd} 1410.01u 0)
+v_sel1 sel1_source 0 pwl(0 0 210u 0 210.01u {vccd} 410u {vccd} 410.01u 0
++ 810u 0 810.01u {vccd} 1010u {vccd} 1010.01u 0 1410u 0 1410.01u {vccd})
+v_trim2 trim2_source 0 pwl(0 0 2u {vccd} 910u {vccd} 910.01u 0 1210u 0 1210.01u {vccd})
+v_trim1 trim1_source 0 pwl(0 0 1210u 0 1210.01u {vccd})
+v_trim0 trim0_source 0 pwl(0 0 1210u 0 1210.01u {vccd})
 
-.csparam vccd_level={vccd}
 .option method=gear
 .save v(vo) v(vref) v(s1) v(g1) v(s2) v(g2) v(s3) v(g3)
 .control
 set num_threads=1
-* trim code 4 at three doses, codes 0 and 7 at 356.7 krad, where the gate bus is lowest
+
+* the dose sources inside irradiated_sensors step over 1 us: 0.50 V [1 - exp(-D/118.9 krad)]
+let shift_118 = 0.5*(1 - exp(-1))
+let shift_356 = 0.5*(1 - exp(-356.7/118.9))
+alter @v.xsensors.vdose1[pwl] = [ 0 0 310u 0 311u $&shift_118 610u $&shift_118 611u $&shift_356 ]
+alter @v.xsensors.vdose2[pwl] = [ 0 0 310u 0 311u $&shift_118 610u $&shift_118 611u $&shift_356 ]
+alter @v.xsensors.vdose3[pwl] = [ 0 0 310u 0 311u $&shift_118 610u $&shift_118 611u $&shift_356 ]
+tran 0.2u 1510u 0 2u uic
+
+* VSG is taken at the readout gate, on the far side of the dose source
+let error1 = v(vref) - v(vo) - (v(s1) - v(g1))
+let error2 = v(vref) - v(vo) - (v(s2) - v(g2))
+let error3 = v(vref) - v(vo) - (v(s3) - v(g3))
 let errors = vector(15)
-set run = 0
-foreach code 4 0 7
-  let trim2_level = 0
-  let trim1_level = 0
-  let trim0_level = 0
-  if $code = 4
-    let trim2_level = vccd_level
-    set doses = ( 0 118.9 356.7 )
-  end
-  if $code = 0
-    set doses = ( 356.7 )
-  end
-  if $code = 7
-    let trim2_level = vccd_level
-    let trim1_level = vccd_level
-    let trim0_level = vccd_level
-    set doses = ( 356.7 )
-  end
-
-  * alter the sources rather than the parameters, so the netlist is parsed once
-  alter @v_trim2[pwl] = [ 0 0 2u $&trim2_level ]
-  alter @v_trim1[pwl] = [ 0 0 2u $&trim1_level ]
-  alter @v_trim0[pwl] = [ 0 0 2u $&trim0_level ]
-  foreach krad $doses
-    let shift = 0.5*(1 - exp(-$krad/118.9))
-    alter @v.xsensors.vdose1[dc] = $&shift
-    alter @v.xsensors.vdose2[dc] = $&shift
-    alter @v.xsensors.vdose3[dc] = $&shift
-    tran 0.2u 310u 0 2u uic
-
-    * VSG is taken at the readout gate, on the far side of the dose source
-    let error = v(vref) - v(vo) - (v(s1) - v(g1))
-    meas tran error_ch1 avg error from=100u to=109u
-    let error = v(vref) - v(vo) - (v(s2) - v(g2))
-    meas tran error_ch2 avg error from=200u to=209u
-    let error = v(vref) - v(vo) - (v(s3) - v(g3))
-    meas tran error_ch3 avg error from=300u to=309u
-    echo "progress: code $code, $krad krad, errors of sensors 1 to 3: $&error_ch1 $&error_ch2 $&error_ch3 V"
-    let const.errors[3*$run] = error_ch1
-    let const.errors[3*$run+1] = error_ch2
-    let const.errors[3*$run+2] = error_ch3
-    let next = $run + 1
-    set run = "$&next"
-  end
+set slots = ( 1 2 3 3 2 1 1 2 3 3 2 1 1 2 3 )
+set slot = 0
+foreach sensor $slots
+  let from = 100u + 100u*$slot
+  let to = from + 9u
+  meas tran error_now avg error$sensor from=$&from to=$&to
+  let errors[$slot] = error_now
+  echo "progress: slot $slot, sensor $sensor: error $&error_now V"
+  let next = $slot + 1
+  set slot = "$&next"
 end
-
-setplot const
 let errors_mv = 1000*errors
 let worst_mv = maximum(abs(errors_mv))
 echo "error_mv = $&worst_mv"

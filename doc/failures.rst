@@ -131,6 +131,35 @@ from ``char/ota_gain.sp`` at tt),
 because the output sink leaves saturation near VSS. The sense error stays at 0.15 mV or less, which
 is the figure the gain protects, so the first cut keeps the simple stage.
 
+Open: raw sense error above the 1 mV stretch aim
+------------------------------------------------
+
+The stretch row ``raw_offset`` asks for 1 mV at 1 sigma of (VREF - VO) - VSG before the tester's
+calibration. The kit gives the g5v0d10v5 devices threshold mismatch alone, 8.2 mV um for the nFET
+and 12 mV um for the pFET over the square root of W L (the kit's ``models_global.spice``). Referred
+to the OTA's input that predicts, for the sizes kept today, about 1.8 mV from the OTA's pFET load
+(W = 4, L = 16 a side), 0.56 mV from its stacked input pair, 0.53 mV from the buffer's input pair and
+about 0.6 mV from the buffer's load, 2.0 mV in all, as the runs read. Three sizings were run:
+
+1. Stacked input pairs and loads in both amplifiers (commit 87beb29): the OTA load as four W = 16,
+   L = 16 devices a side, sixteen times the area. The raw error read 1.37 mV over 8 seeds
+   (``offset`` bench, schematic, tt), still above 1 mV, and the load's gate capacitance put a pole at
+   the OTA's mirror node that slowed the wake-up to 63 us and let the source overshoot. The OTA load
+   went back to one device a side (commit c9d02ef).
+2. The stacked input pairs kept, with one W = 4, L = 16 load device a side: 2.00 mV over
+   sign-off's 30 samples (extracted core, commit ab98934) and 2.14 mV in the run that the README
+   names. This is the design today.
+3. The OTA load alone as three W = 12, L = 16 devices in series a side, nine times the area at the
+   same W/L: 1.74 mV against 2.51 mV for the design of today over the same 20 seeds (``offset``
+   bench by ``scripts/run_bench.py`` at tt, schematic, 300 us). Growing the buffer's input pair or
+   load, or the OTA's input pair or drivers, each threefold in W and L the same way, moved the
+   figure by less than the spread of 20 seeds.
+
+Below 1 mV every one of the four pairs would have to grow, the OTA load by sixteen times or more,
+and attempt 1 showed what that load does to the wake-up and the overshoot. The offsets are common to
+all four channels, so the tester's per-channel calibration removes them (``doc/tester.rst``). The
+row stays unmet in ``signoff/pending`` with its figure.
+
 Benches: a netlist parsed for every case
 ----------------------------------------
 
@@ -140,6 +169,14 @@ each time. They now ``alter`` the sources themselves (the dose sources inside
 ``irradiated_sensors`` by their flattened names), with the same figures to within 1 uV. A first
 try with a 5 us maximum step in ``readout`` and ``sense`` left too few points in the 9 us windows,
 and ``meas avg`` found nothing on two channels at the slow corner, so the maximum step is 2 us.
+
+Each wake-up, channel change and supply ramp costs about 200 timepoints, which is most of a run.
+``readout`` and ``sense`` therefore wake the macro once and read every case in one run: the dose
+sources and TRIM step at the end of a 100 us slot, so each reading still follows a change by 90 us.
+``sense`` took 52.7 s instead of 78.8 s at tt on the schematic, with every error within 1.2 uV of
+the old bench. A sensor read straight after the check channel now reads up to 32 uV lower than
+after another sensor, a settling tail of the large VO step that the old order never showed;
+``dose_error_mv`` rose from 0.058 to 0.081 mV at tt on the schematic for that reason.
 
 Test mode: the check resistor not settled
 -----------------------------------------
