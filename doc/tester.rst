@@ -136,8 +136,8 @@ sensor's gate. The self-test sequencer of ``doc/sequencer.rst`` makes exactly th
 Calibration of each channel
 ---------------------------
 
-The readings before calibration carry the OTA's and buffer's offsets (2.0 mV sigma at tt over 30
-mismatch samples, the ``raw_offset`` row) and the sensors' own mismatch (2.3 mV sigma between two
+The readings before calibration carry the OTA's and buffer's offsets (2.14 mV sigma at tt over
+sign-off's 30 mismatch samples, the ``raw_offset`` row, extracted) and the sensors' own mismatch (2.3 mV sigma between two
 sensors). Both are fixed for a die, so you remove them by storing, for each sensor k, its VO_k(0)
 at 0 krad and at the test temperature. A later reading VO_k(D) gives the dose from the bench's dose
 law:

@@ -136,8 +136,8 @@ def sense_error_spread(checkout):
     axes.hist(errors, bins=12)
     axes.set_xlabel("(VREF - VO) - VSG of sensor 1 (mV)")
     axes.set_ylabel("samples")
-    axes.set_title(f"Raw sense error over {len(errors)} mismatch samples, tt, "
-                   f"sigma {np.std(errors, ddof=1):.2f} mV")
+    axes.set_title(f"Raw sense error, {len(errors)} mismatch samples at tt, "
+                   f"sigma {np.std(errors, ddof=1):.2f} mV", fontsize=10)
     axes.grid(True, alpha=0.3)
     save(figure, "sense_error_mismatch.png")
 

@@ -40,42 +40,52 @@ Python predicts VO term by term from the blocks' own characterisation.
 
 ## Results
 
-Every figure below is from one `signoff run` of each configuration on the tree of commit e94d463
-(reports `build/signoff/alamon/report.json` and `build/signoff/alamon_core/report.json`). In
-`alamon` the three drawn blocks are extracted (capacitance only) and the mirror, OTA, buffer and
-`ctrl` are schematics; there is no model yet. Where a row runs at three corners, the worst corner is
-named. `alamon_core` ended SIGNOFF PASS; `alamon` ended with the failed rows listed below, which
-now stand in `signoff/pending`.
+Every figure below is from the `.ci/run` of commit b82486b on a clean clone (reports
+`build/signoff/alamon/report.json` and `build/signoff/alamon_core/report.json`). In `alamon` the
+three drawn blocks are extracted (capacitance only) and the mirror, OTA, buffer and `ctrl` are
+schematics. Where a row runs at three corners, the worst corner is named. The last lines of the two runs
+were SIGNOFF PASS and SIGNOFF PASS.
 
-| row | figure | limit | result | worst corner | bench | netlist |
-|---|---|---|---|---|---|---|
-| function_typical | `readout.dose_error_mv` | at most 2 mV | 0.057 mV | tt | `benches/readout.sp` | extracted core |
-| function_corners | `readout.dose_error_mv` | at most 2 mV | 0.185 mV | slow | `benches/readout.sp` | extracted core |
-| sense_error | `sense.error_mv` | at most 2 mV | 0.185 mV | slow | `benches/sense.sp` | extracted core |
-| atb_error | `testmode.atb_error_mv` | at most 1 mV | 0.293 mV | slow | `benches/testmode.sp` | extracted core |
-| channel_spread | `mismatch.spread_mv` | 1 sigma at most 3 mV | 2.33 mV over 30 samples | tt | `benches/mismatch.sp` | extracted core |
-| wakeup | `wakeup.settle_us` | at most 100 us | 41.5 us | slow | `benches/wakeup.sp` | extracted core |
-| loop_phase_margin | `stability.loop_pm_deg` | at least 50 deg | 63.4 deg | tt | `benches/stability.sp` | extracted core |
-| buffer_phase_margin | `stability.buffer_pm_deg` | at least 50 deg | 53.1 deg | fast | `benches/stability.sp` | extracted core |
-| active_current | `supply.active_ua` | at most 16 uA | 12.4 uA | tt | `benches/supply.sp` | extracted core |
-| pd_current | `supply.pd_na` | at most 100 nA | 10.8 nA | fast | `benches/supply.sp` | extracted core |
-| esd_hbm (stretch) | `hbm.internal_peak_v` | at most 5.5 V | 4.87 V | slow | `benches/hbm.sp` | extracted pad pair |
-| wakeup_crossings (project) | `wakeup_cross.settle_us` | at most 100 us | 83.3 us | slow, 70 C, 3.6 V | `benches/wakeup_cross.sp` | extracted core |
-| mode_changes (project) | `modes.lowest_mv` | at least -50 mV | **-157.7 mV, unmet** | fast | `benches/modes.sp` | extracted core |
-| supply_sequencing (project) | `sequencing.peak_mv` | at most 50 mV | **91.0 mV, unmet** | slow | `benches/sequencing.sp` | extracted core |
-| raw_offset (project, stretch) | `offset.error_mv` | 1 sigma at most 1 mV | **2.00 mV, unmet** | tt | `benches/offset.sp` | extracted core |
-| sensor_vsg (core) | `core_sensor.vsg_v` | at most 1.85 V | 1.801 V | slow | `benches/core_sensor.sp` | extracted |
-| sense_resistance (core) | `core_mux.sense_ohm` | at most 1500 ohm | 1231 ohm | slow | `benches/core_mux.sp` | extracted |
-| pad_hbm_peak (core) | `core_pads.internal_peak_v` | at most 5.5 V | 4.88 V | slow | `benches/core_pads.sp` | extracted |
-| noise (stretch) | `model.noise_uvrms` | at most 100 uVrms | not built | | | model |
-| model_agreement | `model.vo_error_mv` | at most 2 mV | not built | | | model |
-| sequencer rows | `seq_bench`, `seq_reset`, `seq_flow` | 0 failures, 0 unknowns, 0 violations, slack 0 ns or more | not built | | | |
+| row | figure | limit | result | worst corner | netlist |
+|---|---|---|---|---|---|
+| function_typical | `readout.dose_error_mv` | at most 2 mV | 0.08117 mV | tt | extracted core |
+| function_corners | `readout.dose_error_mv` | at most 2 mV | 0.2067 mV | slow | extracted core |
+| sense_error | `sense.error_mv` | at most 2 mV | 0.1859 mV | slow | extracted core |
+| atb_error | `testmode.atb_error_mv` | at most 1 mV | 0.3197 mV | slow | extracted core |
+| channel_spread | `mismatch.spread_mv` | 1 sigma at most 3 mV | 2.45 mV over 30 samples | tt | extracted core |
+| wakeup | `wakeup.settle_us` | at most 100 us | 41.56 us | slow | extracted core |
+| loop_phase_margin | `stability.loop_pm_deg` | at least 50 deg | 63.39 deg | tt | extracted core |
+| buffer_phase_margin | `stability.buffer_pm_deg` | at least 50 deg | 53.12 deg | fast | extracted core |
+| active_current | `supply.active_ua` | at most 16 uA | 12.39 uA | tt | extracted core |
+| pd_current | `supply.pd_na` | at most 100 nA | 10.87 nA | fast | extracted core |
+| model_agreement | `model.vo_error_mv` | at most 2 mV | 0.0367 mV | tt | model against the extracted core |
+| noise (stretch) | `model.noise_uvrms` | at most 100 uVrms | 81.72 uVrms | slow | model |
+| esd_hbm (stretch) | `hbm.internal_peak_v` | at most 5.5 V | 4.873 V | slow | extracted pad pair |
+| sequencer_bench | `seq_bench.failures` | 0 | 0 | one run | RTL in Icarus |
+| sequencer_reset | `seq_reset.unknown_outputs` | 0 | 0 | one run | RTL in Icarus |
+| sequencer_route | `seq_flow.violations` | 0 | 0 | one run | routed layout |
+| sequencer_setup | `seq_flow.setup_slack_ns` | at least 0 ns | 76.94 ns | ss, 1.60 V | routed layout |
+| sequencer_hold | `seq_flow.hold_slack_ns` | at least 0 ns | 0.1091 ns | ff, 1.95 V | routed layout |
+| selftest_agreement (project) | `selftest.error_mv` | at most 1 mV | 0.0023 mV | tt | sequencer RTL on the extracted core |
+| wakeup_crossings (project) | `wakeup_cross.settle_us` | at most 100 us | 83.27 us | slow temp=70 vdd=3.6 | extracted core |
+| mode_changes (project) | `modes.lowest_mv` | at least -50 mV | -48.92 mV | fast | extracted core |
+| supply_sequencing (project) | `sequencing.peak_mv` | at most 50 mV | 11.17 mV | slow | extracted core |
+| raw_offset (project, stretch) | `offset.error_mv` | 1 sigma at most 1 mV | **2.144 mV, missed** | tt | extracted core |
+| sensor_vsg (core) | `core_sensor.vsg_v` | at most 1.85 V | 1.801 V | slow | extracted |
+| sense_resistance (core) | `core_mux.sense_ohm` | at most 1500 ohm | 1231 ohm | slow | extracted |
+| pad_hbm_peak (core) | `core_pads.internal_peak_v` | at most 5.5 V | 4.88 V | slow | extracted |
 
-The drawn core has zero DRC errors and an LVS match on all three blocks. The planted Kelvin slip
-(`tests/faults/kelvin_slip.patch`) and the planted park-drain slip in the mux layout
-(`tests/faults/park_drain.patch`) are both caught. The crossings of supply, temperature and passives
-are recorded in `doc/crossings.rst`. `make mismatch` gives a channel spread of 2.17 mV at 1 sigma over 200
-of sign-off's samples (95 % interval 1.97 to 2.40 mV, extracted core, `doc/mismatch.rst`).
+The drawn core has zero DRC errors and an LVS match on all three blocks. The four planted faults
+are caught: the Kelvin slip (`tests/faults/kelvin_slip.patch`, `sense_error`), a source park left
+on in the selected channel (`tests/faults/source_park_slip.patch`, `model_agreement`), a dwell
+counter one bit short (`tests/faults/dwell_short.patch`, `sequencer_bench`) and a park drain cut in
+the mux layout (`tests/faults/park_drain.patch`, LVS of `kelvin_mux`). The only row missed is the
+stretch row `raw_offset`, which gates nothing. What is still open stands in `signoff/pending`.
+
+The model answers the example of the specification as follows (`make model CHANNEL=1 DOSE=118.9
+TEMP=70`, characterised from the schematics at tt): VO = 0.341187 V, the sensor's VSG at the force
+current -1742.81 mV, the dose shift -316.06 mV, and errors summing to +0.056 mV, with 24.99 uVrms of
+noise from 0.1 Hz to 1 kHz. `doc/model.rst` has the whole budget and the long records.
 
 ## Set-up
 
@@ -100,6 +110,8 @@ VO of each. ngspice 45 and the SKY130 kit under `$PDK_ROOT` must be installed, a
 | `make crossings` | each block's shortest bench at the eight crossings of supply, temperature and passives |
 | `make model CHANNEL=1 DOSE=118.9 TEMP=70` | the model's VO, error budget and noise for one reading (`CORNER=tt`, `ss` or `ff`) |
 | `make model-dose`, `make model-temp`, `make model-trim` | the model's VO against dose, temperature and trim code |
+| `make seq`, `make flow` | the sequencer's logic bench and reset test in Icarus, and its stock OpenROAD flow on sky130hd |
+| `make datasheet` | the datasheet's electrical table and curves from the last sign-off run (`CHECKOUT=DIR` for another checkout) |
 | `make test` | the project's tests (`pytest`) |
 | `make signoff` | `signoff run signoff/alamon.toml` |
 | `make layout` | draws `tid_sensors`, `pad_pair` and `kelvin_mux` into `build/layout/` from the Magic scripts in `layout/` |
@@ -110,18 +122,19 @@ Runs land in `build/run/`, one folder for each bench, corner and seed.
 
 ## Sign-off
 
-The project needs `signoff`, the machine's sign-off command, installed beside ngspice. `signoff run
-signoff/alamon.toml` runs every bench at the typical, slow and fast corners of the locked limits in
-`signoff/alamon.limits.toml` (an unedited copy of the locked file) and judges each figure. Only a run
-whose last line is SIGNOFF PASS is signed off. Today's verdict is SIGNOFF OPEN: the rows and parts
-listed in `signoff/pending` are not met or not built yet, among them the behavioural model and the
-sequencer and its flow. CI (`.ci/run`) installs the Python packages, runs the sensor characterisation
-and `make test`, draws the core (`make layout`), runs `signoff run` on each configuration in
-`signoff/` and prints `signoff/pending`. On a clean clone on this 8-core machine the whole of `.ci/run` took
-2654 s (44 min), with a 200-sample `make mismatch` running beside it; `signoff run
-signoff/alamon.toml` alone took 1989 s of that, and its fault run 488 s. That is over the 30 minutes
-that CI aims at, and the wake-up and stability benches (several minutes a corner each) are the
-longest runs.
+The project needs `signoff`, the machine's sign-off command, installed beside ngspice, Icarus and
+OpenROAD. `signoff run signoff/alamon.toml` runs every bench at the typical, slow and fast corners
+of the locked limits in `signoff/alamon.limits.toml` (an unedited copy of the locked file) and
+judges each figure. Only a run whose last line is SIGNOFF PASS is signed off. Today both
+configurations end SIGNOFF PASS: every locked row is met at every corner it runs at. The
+stretch row `raw_offset` is missed (stretch rows gate nothing) and stands in `signoff/pending` with
+the open design items, which are the project's own and which sign-off does not judge.
+
+CI (`.ci/run`) installs the Python packages, draws the core (`make layout`), then runs `signoff run
+signoff/alamon.toml` while the sensor characterisation (`make sensor`), the tests (`make test`) and
+`signoff run signoff/alamon_core.toml` run beside it, and prints `signoff/pending` and its own time.
+On a clean clone of commit b82486b on this 8-core machine the whole of `.ci/run` took 1489 s (24.8 minutes), of
+which the macro's sign-off took 1254 s of benches and 201 s of planted faults.
 
 The Kelvin mux, the sensors and the pad pair are drawn by the Magic scripts in `layout/` and signed
 off in `signoff/alamon_core.toml` (DRC, LVS, capacitance extraction and one row on each block alone).
@@ -133,10 +146,13 @@ as in its schematic, because the kit's sub-nanohm diode resistance slowed its HB
 
 | file | content |
 |---|---|
-| `doc/design_review.rst` | the reviews of the architecture and of the first macro, each failing case with its fix and covering bench |
+| `doc/design_review.rst` | the reviews of the architecture, the macro, the model, the sequencer and the self-test, each failing case with its fix and covering bench |
 | `doc/crossings.rst` | every block's shortest bench at the crossings of the ranges |
 | `doc/mismatch.rst` | the channel spread over 200 of sign-off's mismatch samples |
 | `doc/model.rst` | the readout model: its equations, terms, noise, how to run it, and its records |
 | `doc/sensor.rst` | the sensor geometry, its ZTC point at each corner, the force current and R4 |
-| `doc/sequencer.rst` | the timing that the self-test sequencer must keep |
+| `doc/datasheet.rst` | the datasheet: design, ports, modes, pin timing, electrical table and curves |
+| `doc/tester.rst` | the production test: test mode, read mode, calibration and the trim search |
+| `doc/sequencer.rst` | the self-test sequencer: ports, timing, reset, logic benches and flow |
+| `doc/selftest.rst` | the self-test run of the sequencer on the transistor macro |
 | `doc/failures.rst` | design failures met so far, with cause and fix |
