@@ -6,6 +6,7 @@ TEMP ?=
 SAMPLES ?= 200
 CHANNEL ?=
 DOSE ?=
+CODE ?= 4
 
 corner_args = --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
 
@@ -76,7 +77,7 @@ plot: layout
 	klayout -zz -r layout/plot.py
 
 # the model, characterised from the schematics at CORNER when its file is missing
-model_args = --channel "$(CHANNEL)" --dose "$(DOSE)" --temp "$(TEMP)" --corner $(CORNER)
+model_args = --channel "$(CHANNEL)" --dose "$(DOSE)" --temp "$(TEMP)" --code "$(CODE)" --corner $(CORNER)
 
 model:
 	@$(PYTHON) -m model.predict $(model_args) --check-only

@@ -43,7 +43,17 @@ alter @v.xsensors.vdose2[pwl] = [ 0 0 410u 0 411u $&shift_118 810u $&shift_118 8
 alter @v.xsensors.vdose3[pwl] = [ 0 0 410u 0 411u $&shift_118 810u $&shift_118 811u $&shift_356 1610u $&shift_356 1611u 0 2410u 0 2411u $&shift_356 ]
 * rows of four channels: 0 to 2 code 4 at 0, 118.9 and 356.7 krad; 3 and 4 code 0 at 0 and
 * 356.7 krad; 5 and 6 code 7 at 0 and 356.7 krad
-let vo_read = vector(28)
+* The transient stops at the end of each slot, so each VO is read and printed as the run goes.
+* Every reading starts at 10 V, which no row passes, and stays there unless its measure ran.
+let vo_read = 10*unitvec(28)
+set failed = 0
+set slot = 0
+while $slot < 27
+  let stop_at = 110u + 100u*$slot
+  stop when time = $&stop_at
+  let next = $slot + 1
+  set slot = "$&next"
+end
 tran 0.2u 2810u 0 2u uic
 set channels = ( 1 2 3 4 4 3 2 1 1 2 3 4 4 3 2 1 1 2 3 4 4 3 2 1 1 2 3 4 )
 set rows = ( 0 0 0 0 1 1 1 1 2 2 2 2 4 4 4 4 3 3 3 3 5 5 5 5 6 6 6 6 )
@@ -53,11 +63,23 @@ foreach channel $channels
   shift rows
   let from = 100u + 100u*$slot
   let to = from + 9u
+  let vo_now = 10
   meas tran vo_now avg v(vo) from=$&from to=$&to
+  if vo_now > 5
+    set failed = 1
+  end
   let const.vo_read[4*$row + $channel - 1] = vo_now
   echo "progress: slot $slot, row $row, channel $channel: VO $&vo_now V"
   let next = $slot + 1
   set slot = "$&next"
+  if $slot < 28
+    resume
+  end
+end
+let t_end = time[length(time) - 1]
+if t_end < 2809.9u
+  echo "the transient stopped at $&t_end s"
+  set failed = 1
 end
 
 * print every channel at every dose of code 4
@@ -74,18 +96,20 @@ let vo_ch1_356krad = vo_read[8]
 let vo_ch2_356krad = vo_read[9]
 let vo_ch3_356krad = vo_read[10]
 let vo_ch4_356krad = vo_read[11]
-echo "vo_ch1_0krad = $&vo_ch1_0krad"
-echo "vo_ch2_0krad = $&vo_ch2_0krad"
-echo "vo_ch3_0krad = $&vo_ch3_0krad"
-echo "vo_ch4_0krad = $&vo_ch4_0krad"
-echo "vo_ch1_118krad = $&vo_ch1_118krad"
-echo "vo_ch2_118krad = $&vo_ch2_118krad"
-echo "vo_ch3_118krad = $&vo_ch3_118krad"
-echo "vo_ch4_118krad = $&vo_ch4_118krad"
-echo "vo_ch1_356krad = $&vo_ch1_356krad"
-echo "vo_ch2_356krad = $&vo_ch2_356krad"
-echo "vo_ch3_356krad = $&vo_ch3_356krad"
-echo "vo_ch4_356krad = $&vo_ch4_356krad"
+if $failed = 0
+  echo "vo_ch1_0krad = $&vo_ch1_0krad"
+  echo "vo_ch2_0krad = $&vo_ch2_0krad"
+  echo "vo_ch3_0krad = $&vo_ch3_0krad"
+  echo "vo_ch4_0krad = $&vo_ch4_0krad"
+  echo "vo_ch1_118krad = $&vo_ch1_118krad"
+  echo "vo_ch2_118krad = $&vo_ch2_118krad"
+  echo "vo_ch3_118krad = $&vo_ch3_118krad"
+  echo "vo_ch4_118krad = $&vo_ch4_118krad"
+  echo "vo_ch1_356krad = $&vo_ch1_356krad"
+  echo "vo_ch2_356krad = $&vo_ch2_356krad"
+  echo "vo_ch3_356krad = $&vo_ch3_356krad"
+  echo "vo_ch4_356krad = $&vo_ch4_356krad"
+end
 
 * dose error of the three sensors against the bench law, at every code
 let shift_mid = 0.5*(1 - exp(-1))
@@ -110,11 +134,15 @@ let code7_error_mv = 1000*maximum(error_code7)
 let swing_ch1_mv = 1000*(vo_ch1_0krad - vo_ch1_356krad)
 let swing_ch2_mv = 1000*(vo_ch2_0krad - vo_ch2_356krad)
 let swing_ch3_mv = 1000*(vo_ch3_0krad - vo_ch3_356krad)
-echo "swing_ch1_mv = $&swing_ch1_mv"
-echo "swing_ch2_mv = $&swing_ch2_mv"
-echo "swing_ch3_mv = $&swing_ch3_mv"
-echo "code0_error_mv = $&code0_error_mv"
-echo "code7_error_mv = $&code7_error_mv"
-echo "dose_error_mv = $&worst_mv"
+if $failed = 0
+  echo "swing_ch1_mv = $&swing_ch1_mv"
+  echo "swing_ch2_mv = $&swing_ch2_mv"
+  echo "swing_ch3_mv = $&swing_ch3_mv"
+  echo "code0_error_mv = $&code0_error_mv"
+  echo "code7_error_mv = $&code7_error_mv"
+  echo "dose_error_mv = $&worst_mv"
+else
+  echo "readout: a reading did not run, no dose_error_mv"
+end
 .endc
 .end

@@ -43,13 +43,25 @@ tran 0.2u 1510u 0 2u uic
 let error1 = v(vref) - v(vo) - (v(s1) - v(g1))
 let error2 = v(vref) - v(vo) - (v(s2) - v(g2))
 let error3 = v(vref) - v(vo) - (v(s3) - v(g3))
-let errors = vector(15)
+let t_end = time[length(time) - 1]
+set failed = 0
+if t_end < 1509.9u
+  echo "the transient stopped at $&t_end s"
+  set failed = 1
+end
+
+* every error starts at 1 V, which no row passes, and stays there unless its measure ran
+let errors = unitvec(15)
 set slots = ( 1 2 3 3 2 1 1 2 3 3 2 1 1 2 3 )
 set slot = 0
 foreach sensor $slots
   let from = 100u + 100u*$slot
   let to = from + 9u
+  let error_now = 1
   meas tran error_now avg error$sensor from=$&from to=$&to
+  if abs(error_now) > 0.5
+    set failed = 1
+  end
   let errors[$slot] = error_now
   echo "progress: slot $slot, sensor $sensor: error $&error_now V"
   let next = $slot + 1
@@ -57,6 +69,10 @@ foreach sensor $slots
 end
 let errors_mv = 1000*errors
 let worst_mv = maximum(abs(errors_mv))
-echo "error_mv = $&worst_mv"
+if $failed = 0
+  echo "error_mv = $&worst_mv"
+else
+  echo "sense: a reading did not run, no error_mv"
+end
 .endc
 .end

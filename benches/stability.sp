@@ -48,7 +48,10 @@ set num_threads=1
 
 * Newton finds no read state of ctrl's latches and timer with the extracted core, so each
 * operating point is the end of a 60 us transient from power-up, after PRE has timed out and the
-* loop has settled within a few mV.
+* loop has settled within a few mV. Each ac keeps its operating point as a plot, which the
+* held-loop check reads, so no case runs a separate op.
+option keepopinfo
+optran 0 0 0 500n 60u 0
 let margins = 0*vector(24)
 let buffer_margins = 0*vector(3)
 set case = 0
@@ -87,24 +90,23 @@ foreach krad 0 356.7
         alter v_sel0 dc = $&vccd_level
       end
 
-      * voltage injection, after checking that the loop holds the source
+      * voltage injection, then check that the loop held the source
       alter @vprobe[acmag] = 1
       alter @iprobe[acmag] = 0
-      optran 0 0 0 500n 60u 0
-      op
+      ac dec 20 10 10meg
+      let voltage_ratio = -v(ota_out)/v(gate)
+      set voltage_plot = $curplot
+      setplot previous
       let held = abs(v(sense) - v(vref))
       if held > 10m
         echo "operating point off: sense bus $&held V from VREF"
         set operating_point_failed = 1
       end
-      ac dec 20 10 10meg
-      let voltage_ratio = -v(ota_out)/v(gate)
-      set voltage_plot = $curplot
+      setplot $voltage_plot
 
       * current injection
       alter @vprobe[acmag] = 0
       alter @iprobe[acmag] = 1
-      optran 0 0 0 500n 60u 0
       ac dec 20 10 10meg
       let current_ratio = i(vprobe)/(1 - i(vprobe))
       let loop = 1/(1/(1 + {$voltage_plot}.voltage_ratio) + 1/(1 + current_ratio)) - 1
@@ -117,6 +119,7 @@ foreach krad 0 356.7
         set no_crossover = 1
         let crossover = 1k
       end
+      let phase_at = -180
       meas ac phase_at find loop_phase at=crossover
       let margin = 180 + phase_at
       let dc_gain_db = db(loop_mag[0])
@@ -149,19 +152,18 @@ foreach krad 0 356.7 0
   end
   alter @vprobe_buffer[acmag] = 1
   alter @iprobe_buffer[acmag] = 0
-  optran 0 0 0 500n 60u 0
-  op
+  ac dec 20 10 10meg
+  let voltage_ratio = -v(vo)/v(feedback)
+  set voltage_plot = $curplot
+  setplot previous
   let held = abs(v(sense) - v(vref))
   if held > 10m
     echo "buffer operating point off: sense bus $&held V from VREF"
     set operating_point_failed = 1
   end
-  ac dec 20 10 10meg
-  let voltage_ratio = -v(vo)/v(feedback)
-  set voltage_plot = $curplot
+  setplot $voltage_plot
   alter @vprobe_buffer[acmag] = 0
   alter @iprobe_buffer[acmag] = 1
-  optran 0 0 0 500n 60u 0
   ac dec 20 10 10meg
   let current_ratio = i(vprobe_buffer)/(1 - i(vprobe_buffer))
   let loop = 1/(1/(1 + {$voltage_plot}.voltage_ratio) + 1/(1 + current_ratio)) - 1
@@ -174,6 +176,7 @@ foreach krad 0 356.7 0
     set no_crossover = 1
     let crossover = 1k
   end
+  let phase_at = -180
   meas ac phase_at find loop_phase at=crossover
   let margin = 180 + phase_at
   echo "buffer case $case: crossover $&crossover Hz, margin $&margin deg"

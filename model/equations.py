@@ -15,6 +15,7 @@ CHECK_CHANNEL = 4
 CODES = tuple(range(8))
 NOMINAL_CODE = 4
 TEMPERATURE_RANGE = (0.0, 70.0)
+DOSE_RANGE = (0.0, 356.7)
 REFERENCE_LEVEL = 0.8
 NOISE_BAND = (0.1, 1000.0)
 BOLTZMANN = 1.380649e-23
@@ -42,8 +43,10 @@ def check_inputs(channel, dose, temperature, code=NOMINAL_CODE):
         dose_krad = float(str(dose).strip())
     except ValueError:
         raise ModelInputError(f"DOSE must be a number of krad, not '{dose}'") from None
-    if not math.isfinite(dose_krad) or dose_krad < 0:
-        raise ModelInputError(f"DOSE must be 0 krad or more, not '{dose}'")
+    low, high = DOSE_RANGE
+    if not math.isfinite(dose_krad) or not low <= dose_krad <= high:
+        raise ModelInputError(f"DOSE must lie in the characterised range of {low:g} to {high:g} krad, "
+                              f"not '{dose}'")
     try:
         celsius = float(str(temperature).strip())
     except ValueError:

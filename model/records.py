@@ -6,16 +6,16 @@ import sys
 import numpy as np
 
 from .characterisation import CharacterisationError, load
-from .equations import CHANNELS, CODES, ModelRangeError, NOMINAL_CODE, Readout
+from .equations import CHANNELS, CODES, DOSE_RANGE, ModelRangeError, NOMINAL_CODE, Readout
 from .predict import default_characterisation
 
 
 def dose_record(readout):
     print("VO (V) against dose at 27 C, trim code 4")
     print("dose krad  " + "  ".join(f"channel {n}" for n in CHANNELS))
-    for dose in np.arange(0, 401, 25):
+    for dose in [*np.arange(0, 351, 25), DOSE_RANGE[1]]:
         values = [readout.predict(n, dose, 27).vo for n in CHANNELS]
-        print(f"{dose:9.0f}  " + "  ".join(f"{value:9.6f}" for value in values))
+        print(f"{dose:9.1f}  " + "  ".join(f"{value:9.6f}" for value in values))
 
 
 def temperature_record(readout):

@@ -19,6 +19,9 @@ CORNERS = {
     "fs": ("nom", 3.3, 27.0, 1.8),
 }
 RESCAP_FILE = {"nom": "typical", "high": "high", "low": "low"}
+
+# the specification's ranges of supply and temperature, and VCCD's
+RANGES = {"vdd": (3.0, 3.6, "V"), "temp": (0.0, 70.0, "C"), "vccd": (1.6, 1.95, "V")}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -77,6 +80,15 @@ def corner_deck(deck, process, vdd, temp, vccd, mismatch, seed, rescap=None):
     return "\n".join(out) + "\n"
 
 
+def check_ranges(vdd, temp, vccd):
+    """Refuse a supply or temperature outside the specification's ranges."""
+    for name, value in (("vdd", vdd), ("temp", temp), ("vccd", vccd)):
+        low, high, unit = RANGES[name]
+        if not low <= value <= high:
+            raise SystemExit(f"run_bench: {name.upper()} = {value:g} {unit} lies outside the specification's "
+                             f"range of {low:g} to {high:g} {unit}")
+
+
 def run(deck, process="tt", vdd=None, temp=None, vccd=None, mismatch=False, seed=1, folder=None,
         rescap=None, echo=False):
     if process not in CORNERS:
@@ -90,12 +102,14 @@ def run(deck, process="tt", vdd=None, temp=None, vccd=None, mismatch=False, seed
     vdd = vdd_default if vdd is None else vdd
     temp = temp_default if temp is None else temp
     vccd = vccd_default if vccd is None else vccd
+    check_ranges(vdd, temp, vccd)
     rescap_name = "" if rescap is None else f"_r{rescap}"
     folder = Path(folder or ROOT / "build" / "run" / f"{deck.stem}_{process}{rescap_name}_{vdd:g}V_{temp:g}C_s{seed}")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(corner_deck(deck, process, vdd, temp, vccd, mismatch, seed, rescap))
 
-    # stream the figures as ngspice prints them, so a long deck shows its progress
+    # Pass on the deck's progress lines as ngspice prints them. A deck prints them while the
+    # transient is still running only where it stops and resumes the transient itself.
     output = []
     figures = {}
     with subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE,
@@ -105,17 +119,21 @@ def run(deck, process="tt", vdd=None, temp=None, vccd=None, mismatch=False, seed
             match = FIGURE.match(line)
             if match:
                 figures[match.group(1)] = float(match.group(2))
-                if echo:
-                    print(f"{match.group(1)} = {float(match.group(2)):.6g}", flush=True)
             elif echo and line.startswith("progress: "):
                 print(line[len("progress: "):].rstrip(), flush=True)
     (folder / "run.log").write_text("".join(output))
-    errors = [line.strip() for line in output if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE)]
+
+    # figures only from a finished simulation
+    errors = [line.strip() for line in output if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE)
+              or re.search(r"simulation\(s\) aborted|timestep too small", line, re.IGNORECASE)]
     if process_handle.returncode != 0 or errors:
         raise SystemExit(f"run_bench: ngspice failed on {deck.name} at {process}; see {folder / 'run.log'}\n"
                          + "\n".join(errors[:5]))
     if not figures:
         raise SystemExit(f"run_bench: {deck.name} printed no figure; see {folder / 'run.log'}")
+    if echo:
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}", flush=True)
     return figures
 
 

@@ -153,6 +153,7 @@ def test_every_noise_table_must_be_positive(section, key):
 @pytest.mark.parametrize("channel, dose, temperature, message", [
     ("0", "0", "27", "CHANNEL"), ("5", "0", "27", "CHANNEL"), ("one", "0", "27", "CHANNEL"),
     ("1", "-1", "27", "DOSE"), ("1", "lots", "27", "DOSE"), ("1", "nan", "27", "DOSE"),
+    ("1", "356.8", "27", "DOSE"), ("1", "1000", "27", "DOSE"),
     ("1", "0", "-0.5", "TEMP"), ("1", "0", "70.1", "TEMP"), ("1", "0", "warm", "TEMP"),
 ])
 def test_inputs_outside_the_ranges_are_refused(channel, dose, temperature, message):
@@ -163,7 +164,7 @@ def test_inputs_outside_the_ranges_are_refused(channel, dose, temperature, messa
 
 def test_the_ends_of_the_ranges_are_accepted():
     assert check_inputs("4", "0", "0") == (4, 0.0, 0.0, 4)
-    assert check_inputs("1", "400", "70") == (1, 400.0, 70.0, 4)
+    assert check_inputs("1", "356.7", "70") == (1, 356.7, 70.0, 4)
 
 
 def run_predict(*arguments):
@@ -188,6 +189,32 @@ def test_command_prints_the_budget_from_a_file(tmp_path):
     gate = expected_gate(VSG_AT_ZERO + SENSOR_OHM * (FORCE - LEAKAGE), dose_shift(118.9))
     assert f"VO = {gate + BUFFER_OFFSET:.6f} V" in result.stdout
     assert "loop finite gain" in result.stdout and "total" in result.stdout
+
+
+def test_command_takes_the_trim_code(tmp_path):
+    print("running the command at trim codes 0 and 7 on a made-up characterisation file")
+    path = tmp_path / "made_up.json"
+    path.write_text(json.dumps(made_up_characterisation()))
+    outputs = {}
+    for code in ("0", "7"):
+        result = run_predict("--channel", "1", "--dose", "0", "--temp", "27", "--code", code,
+                             "--characterisation", str(path))
+        assert result.returncode == 0, result.stderr
+        assert f"trim code {code}," in result.stdout
+        outputs[code] = result.stdout
+    assert outputs["0"] != outputs["7"]
+    result = run_predict("--channel", "1", "--dose", "0", "--temp", "27", "--code", "8",
+                         "--characterisation", str(path))
+    assert result.returncode != 0
+    assert "trim code must be 0 to 7" in result.stderr
+
+
+def test_command_refuses_a_dose_past_the_characterised_range(tmp_path):
+    print("running the command at 400 krad")
+    result = run_predict("--channel", "1", "--dose", "400", "--temp", "27",
+                         "--characterisation", str(tmp_path / "absent.json"))
+    assert result.returncode != 0
+    assert "characterised range of 0 to 356.7 krad" in result.stderr
 
 
 @pytest.mark.parametrize("content, message", [
