@@ -20,9 +20,18 @@ v_trim0 trim0_source 0 0
 .control
 set num_threads=1
 tran 0.2u 310u uic
+
+* both readings start 20 V apart, which fails the row, until their measures run
+let vo_ch1 = -10
+let vo_ch2 = 10
 meas tran vo_ch1 avg v(vo) from=150u to=159u
 meas tran vo_ch2 avg v(vo) from=300u to=309u
 let spread = 1000*(vo_ch2 - vo_ch1)
-echo "spread_mv = $&spread"
+let t_end = time[length(time) - 1]
+if t_end < 309.9u
+  echo "mismatch: the transient stopped at $&t_end s, no figure"
+else
+  echo "spread_mv = $&spread"
+end
 .endc
 .end

@@ -20,17 +20,22 @@ v_trim0 trim0_source 0 0
 .control
 set num_threads=1
 tran 1u 160u uic
+let t_end = time[length(time) - 1]
 
 * VSG is taken at the readout gate, on the far side of the dose source
 let error = v(vref) - v(vo) - (v(s1) - v(g1))
 let window = time ge 140u
 let error_v = mean(error*window)/mean(window)
 let drift = maximum(abs(error - error_v)*window)
-if drift > 50u
-  echo "no error_mv: the reading still moves by $&drift V at the end of the run"
+if t_end < 159.9u
+  echo "no error_mv: the transient stopped at $&t_end s"
 else
-  let error_mv = 1000*error_v
-  echo "error_mv = $&error_mv"
+  if drift > 50u
+    echo "no error_mv: the reading still moves by $&drift V at the end of the run"
+  else
+    let error_mv = 1000*error_v
+    echo "error_mv = $&error_mv"
+  end
 end
 .endc
 .end

@@ -21,6 +21,21 @@ v_trim0 trim0_source 0 0
 .control
 set num_threads=1
 tran 0.5u 1.5m uic
+let t_end = time[length(time) - 1]
+set failed = 0
+if t_end < 1.4999m
+  echo "the transient stopped at $&t_end s"
+  set failed = 1
+end
+
+* every measure starts from a value that fails its row
+let pd_vccd_up = 1
+let active_ch1 = 1
+let active_ch2 = 1
+let active_ch3 = 1
+let active_ch4 = 1
+let pd_vccd_absent = 1
+let iref_pd = 1
 let supply = -i(vdd) - i(vccd)
 meas tran pd_vccd_up avg supply from=250u to=300u
 meas tran active_ch1 avg supply from=430u to=450u
@@ -44,12 +59,16 @@ end
 let pd_up_na = 1e9*pd_vccd_up
 let pd_absent_na = 1e9*pd_vccd_absent
 let iref_pd_mv = 1000*iref_pd
-echo "active_ch1_ua = $&active_ch1_ua"
-echo "active_ch4_ua = $&active_ch4_ua"
-echo "pd_vccd_up_na = $&pd_up_na"
-echo "pd_vccd_absent_na = $&pd_absent_na"
-echo "iref_pd_mv = $&iref_pd_mv"
-echo "active_ua = $&active_ua"
-echo "pd_na = $&pd_na"
+if $failed = 0
+  echo "active_ch1_ua = $&active_ch1_ua"
+  echo "active_ch4_ua = $&active_ch4_ua"
+  echo "pd_vccd_up_na = $&pd_up_na"
+  echo "pd_vccd_absent_na = $&pd_absent_na"
+  echo "iref_pd_mv = $&iref_pd_mv"
+  echo "active_ua = $&active_ua"
+  echo "pd_na = $&pd_na"
+else
+  echo "supply: no figure from a stopped transient"
+end
 .endc
 .end

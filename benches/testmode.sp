@@ -29,6 +29,20 @@ c_sense atb_sense 0 100p
 .control
 set num_threads=1
 tran 0.2u 1410u 0 1u uic
+let t_end = time[length(time) - 1]
+set failed = 0
+if t_end < 1409.9u
+  echo "the transient stopped at $&t_end s"
+  set failed = 1
+end
+
+* every measure starts from a value that fails its row
+let error_ch1 = 1
+let error_ch2 = 1
+let error_ch3 = 1
+let error_ch4 = 1
+let source_ch1 = -1
+let source_ch4 = -1
 let error = v(atb_sense) - v(s1)
 meas tran error_ch1 avg error from=400u to=409u
 let error = v(atb_sense) - v(s2)
@@ -41,7 +55,7 @@ meas tran source_ch1 avg v(s1) from=400u to=409u
 meas tran source_ch4 avg v(s4) from=1400u to=1409u
 
 * settling of ATB_SENSE to 1 mV of its reading after each channel step
-let settle_us = vector(4)
+let settle_us = 1e3*unitvec(4)
 foreach slot 0 1 2 3
   let channel = $slot + 1
   let start = 10u
@@ -73,9 +87,13 @@ let errors_mv[2] = 1000*abs(error_ch3)
 let errors_mv[3] = 1000*abs(error_ch4)
 let worst_mv = maximum(errors_mv)
 let worst_settle_us = maximum(settle_us)
-echo "atb_settle_us = $&worst_settle_us"
-echo "sensed_source_ch1_v = $&source_ch1"
-echo "sensed_source_ch4_v = $&source_ch4"
-echo "atb_error_mv = $&worst_mv"
+if $failed = 0
+  echo "atb_settle_us = $&worst_settle_us"
+  echo "sensed_source_ch1_v = $&source_ch1"
+  echo "sensed_source_ch4_v = $&source_ch4"
+  echo "atb_error_mv = $&worst_mv"
+else
+  echo "testmode: no figure from a stopped transient"
+end
 .endc
 .end

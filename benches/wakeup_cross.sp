@@ -46,9 +46,10 @@ r_steps steps 0 1meg
 + v(xdut.xota.first_out) v(xdut.xbuffer.first_out)
 .control
 set num_threads=1
-let settle = 0*vector(2)
-let force_peak = 0*vector(2)
-let gate_over = 0*vector(2)
+* every figure starts at a value that fails its row
+let settle = 1e3*unitvec(2)
+let force_peak = 1e3*unitvec(2)
+let gate_over = 1e3*unitvec(2)
 set run = 0
 
 * the OTA from VDD and the buffer from VSS, then the other way round
@@ -62,6 +63,11 @@ foreach ota_rail 1 0
   end
   tran 10u 1.14m uic
   let index = vector(length(time))
+  let t_end = time[length(time) - 1]
+  if t_end < 1.1399m
+    echo "OTA cold rail $ota_rail: the transient stopped at $&t_end s"
+    set no_edge = 1
+  end
 
   * refuse a macro whose VO was not at VSS in power-down
   let powered_down = (time ge 1.009m)*(time lt 1.0099m)

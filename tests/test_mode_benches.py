@@ -59,5 +59,9 @@ def test_sequencing_sees_a_negative_source_and_the_dip(tmp_path):
 def test_sequencing_fails_when_vdd_never_reaches_the_logic_level(tmp_path):
     print("sequencing stand-in at VDD = 1.0 V", flush=True)
     deck = standin_deck(tmp_path, "sequencing", "", SEQUENCING)
+    # the runner refuses VDD = 1.0 V, so the deck's supply tops out at 1.0 V of the 3.3 V corner
+    text = deck.read_text()
+    assert "{vdd}" in text
+    deck.write_text(text.replace("{vdd}", "{vdd/3.3}"))
     with pytest.raises(SystemExit, match="out of interval|no figure"):
-        run(deck, "tt", vdd=1.0, folder=tmp_path / "run")
+        run(deck, "tt", folder=tmp_path / "run")
