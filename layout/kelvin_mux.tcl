@@ -32,42 +32,8 @@ set tester {
     sense_n     nfet 4  0.5 2
 }
 
-set top kelvin_mux
-file mkdir build/layout
-file delete -force build/layout/$top.mag build/layout/$top.gds
-load $top
-cellname delete (UNNAMED)
-snap internal
-
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# Keep vias to the end: metal painted later over a via erases its cut.
-set vias {}
-proc via {cut below above x y} {
-    lappend ::vias $cut $below $above [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}] 0.13
-}
-
-proc via_bar {cut below above x1 y1 x2 y2} {
-    lappend ::vias $cut $below $above $x1 $y1 $x2 $y2 0.06
-}
-
-proc paint_vias {} {
-    foreach {cut below above x1 y1 x2 y2 margin} $::vias {
-        foreach layer [list $below $above] {
-            rect $layer [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]
-        }
-        rect $cut $x1 $y1 $x2 $y2
-    }
-}
-
-proc place {cell x y} {
-    load $::top
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um ${y}um
-}
+source layout/draw.tcl
+open_cell kelvin_mux
 
 # Place a g5v0d10v5 switch. Even columns rise in metal2 to a comb above the row (top), odd
 # columns fall to a comb below it (bottom); the gates are joined on both gate rows and
@@ -322,8 +288,5 @@ foreach port $ports {
     incr index
 }
 
-# Write GDS
-select top cell
-puts "kelvin_mux: [box values]"
-gds write build/layout/$top.gds
+write_cell
 quit -noprompt

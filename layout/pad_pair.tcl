@@ -1,46 +1,6 @@
 # pad_pair layout
-set top pad_pair
-file mkdir build/layout
-file delete -force build/layout/$top.mag build/layout/$top.gds
-load $top
-cellname delete (UNNAMED)
-snap internal
-
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# Keep vias to the end: metal painted later over a via erases its cut.
-set vias {}
-proc via {cut below above x y} {
-    lappend ::vias $cut $below $above [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}] 0.13
-}
-
-proc via_bar {cut below above x1 y1 x2 y2} {
-    lappend ::vias $cut $below $above $x1 $y1 $x2 $y2 0.06
-}
-
-proc paint_vias {} {
-    foreach {cut below above x1 y1 x2 y2 margin} $::vias {
-        foreach layer [list $below $above] {
-            rect $layer [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]
-        }
-        rect $cut $x1 $y1 $x2 $y2
-    }
-}
-
-proc place {cell x y} {
-    load $::top
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um ${y}um
-}
-
-proc port_label {name layer x1 y1 x2 y2 index} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make $index
-}
+source layout/draw.tcl
+open_cell pad_pair
 
 # Place a g5v0d10v5 MOS with its fingers' gates joined and its ring tied to the outer
 # (source) columns. Odd columns are drains; their m2 plate is the upper half of the
@@ -259,8 +219,5 @@ port_label SENSE_INT metal2 {*}[lrange $sense_labels 4 7] 4
 port_label VDD metal2 -9.5 [expr {$vdd_y - 0.5}] -8.5 [expr {$vdd_y + 0.5}] 5
 port_label VSS metal2 -9.5 [expr {$vss_y - 0.5}] -8.5 [expr {$vss_y + 0.5}] 6
 
-# Write GDS
-select top cell
-puts "pad_pair: [box values]"
-gds write build/layout/$top.gds
+write_cell
 quit -noprompt

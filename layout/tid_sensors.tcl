@@ -1,41 +1,6 @@
 # tid_sensors layout
-set top tid_sensors
-file mkdir build/layout
-file delete -force build/layout/$top.mag build/layout/$top.gds
-load $top
-cellname delete (UNNAMED)
-snap internal
-
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# Keep vias to the end: metal painted later over a via erases its cut.
-set vias {}
-proc via {cut below above x y} {
-    lappend ::vias $cut $below $above $x $y
-}
-
-proc paint_vias {} {
-    foreach {cut below above x y} $::vias {
-        rect $below [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-        rect $above [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-        rect $cut [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-    }
-}
-
-proc place {cell x y {orient 0}} {
-    load $::top
-    box values 0 0 0 0
-    getcell $cell $orient child 0 0 parent ${x}um ${y}um
-}
-
-proc port_label {name layer x1 y1 x2 y2 index} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make $index
-}
+source layout/draw.tcl
+open_cell tid_sensors
 
 # Sensor islands
 # Six devices a column at a pitch of 2.52 um, so that the n-tap rings of neighbours overlap
@@ -136,33 +101,7 @@ rect metal1 [expr {$rx + 57.5}] [expr {$ry - 1.1}] [expr {$rx + 57.8}] [expr {$r
 rect metal1 [expr {$rx + 57.5}] [expr {$ry - 0.3}] 135.0 [expr {$ry + 0.3}]
 
 # P-tap ring
-set ring {-3.0 -16.0 135.0 32.0}
-lassign $ring left bottom right upper
-foreach {x1 y1 x2 y2} [list \
-        $left $bottom $right [expr {$bottom + 0.6}] \
-        $left [expr {$upper - 0.6}] $right $upper \
-        $left $bottom [expr {$left + 0.6}] $upper \
-        [expr {$right - 0.6}] $bottom $right $upper] {
-    rect psubdiff $x1 $y1 $x2 $y2
-    rect locali [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    rect metal1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-}
-foreach {x1 y1 x2 y2} [list \
-        [expr {$left + 0.6}] $bottom [expr {$right - 0.6}] [expr {$bottom + 0.6}] \
-        [expr {$left + 0.6}] [expr {$upper - 0.6}] [expr {$right - 0.6}] $upper \
-        $left [expr {$bottom + 0.6}] [expr {$left + 0.6}] [expr {$upper - 0.6}] \
-        [expr {$right - 0.6}] [expr {$bottom + 0.6}] $right [expr {$upper - 0.6}]] {
-    set horizontal [expr {$x2 - $x1 > $y2 - $y1}]
-    if {$horizontal} {
-        set cy [expr {($y1 + $y2) / 2.0}]
-        rect psubdiffcont [expr {$x1 + 0.2}] [expr {$cy - 0.085}] [expr {$x2 - 0.2}] [expr {$cy + 0.085}]
-        rect viali [expr {$x1 + 0.2}] [expr {$cy - 0.085}] [expr {$x2 - 0.2}] [expr {$cy + 0.085}]
-    } else {
-        set cx [expr {($x1 + $x2) / 2.0}]
-        rect psubdiffcont [expr {$cx - 0.085}] [expr {$y1 + 0.2}] [expr {$cx + 0.085}] [expr {$y2 - 0.2}]
-        rect viali [expr {$cx - 0.085}] [expr {$y1 + 0.2}] [expr {$cx + 0.085}] [expr {$y2 - 0.2}]
-    }
-}
+tap_ring psubdiff psubdiffcont -3.0 -16.0 135.0 32.0
 
 paint_vias
 
@@ -179,8 +118,5 @@ foreach {name j} {S4 1 G4 6} {
 }
 port_label VSS metal1 -2.9 5.0 -2.5 6.0 $index
 
-# Write GDS
-select top cell
-puts "tid_sensors: [box values]"
-gds write build/layout/$top.gds
+write_cell
 quit -noprompt
