@@ -36,11 +36,13 @@ xp3_7 VSS G3 S3 S3 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=16 ad=0.25 as=0.25 pd=2 
 xp3_8 VSS G3 S3 S3 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=16 ad=0.25 as=0.25 pd=2 ps=2
 
 * check resistor
-* 6 x 110 um keeps R4 x I_F under 2.25 V at trim 7, high corner, 70 C, and the low end under 1.3 V at trim 0, low corner.
-xr4_1 S4 r4_1 VSS sky130_fd_pr__res_high_po w=0.35 l=110
-xr4_2 r4_1 r4_2 VSS sky130_fd_pr__res_high_po w=0.35 l=110
-xr4_3 r4_2 r4_3 VSS sky130_fd_pr__res_high_po w=0.35 l=110
-xr4_4 r4_3 r4_4 VSS sky130_fd_pr__res_high_po w=0.35 l=110
-xr4_5 r4_4 r4_5 VSS sky130_fd_pr__res_high_po w=0.35 l=110
-xr4_6 r4_5 G4 VSS sky130_fd_pr__res_high_po w=0.35 l=110
+* 6 x 106.8 um: R4 x I_F is 2.23 V at trim 7, ff with high passives, 70 C (under 2.25 V), and the
+* low end 1.28 V at trim 0, ff with low passives, 0 C (under 1.3 V). The strip's width follows
+* the poly CD corner, so ss with low passives at 0 C reads 1.35 V there.
+xr4_1 S4 r4_1 VSS sky130_fd_pr__res_high_po w=0.35 l=106.8
+xr4_2 r4_1 r4_2 VSS sky130_fd_pr__res_high_po w=0.35 l=106.8
+xr4_3 r4_2 r4_3 VSS sky130_fd_pr__res_high_po w=0.35 l=106.8
+xr4_4 r4_3 r4_4 VSS sky130_fd_pr__res_high_po w=0.35 l=106.8
+xr4_5 r4_4 r4_5 VSS sky130_fd_pr__res_high_po w=0.35 l=106.8
+xr4_6 r4_5 G4 VSS sky130_fd_pr__res_high_po w=0.35 l=106.8
 .ends tid_sensors

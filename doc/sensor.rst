@@ -55,9 +55,11 @@ The nominal force current is 2.5 uA, the I_ZTC of the chosen sensor at tt, and t
 2.0 uA (code 0) to 2.875 uA (code 7). The gate sits at 2.4 - VSG - 0.475 V at 356.7 krad, about
 0.16 V at ss and 0 C.
 
-R4 is six res_high_po segments of W = 0.35 um and L = 110 um in series. ``make sensor`` also runs
-``char/check_resistor.sp`` on the cell at the two crossings that bound it (operating point, on the
-schematic).
+R4 is six res_high_po segments of W = 0.35 um and L = 106.8 um in series. ``make sensor`` also runs
+``char/check_resistor.sp`` on the cell at two crossings (operating point, on the schematic). The
+poly CD corner moves with the transistor corner and changes the narrow strip's width, so R4 is
+highest with ff transistors and lowest with ss transistors. The table gives every bounding case,
+each run with ``scripts/run_bench.py char/check_resistor.sp --corner P --vdd V --temp T --rescap R``.
 
 .. list-table::
    :header-rows: 1
@@ -66,18 +68,33 @@ schematic).
      - R4 (kohm)
      - Figure
      - Limit
-   * - tt, 27 C
-     - 662
-     - R4 x 2.5 uA = 1.66 V
+   * - tt, nominal passives, 27 C
+     - 643
+     - R4 x 2.5 uA = 1.61 V
      -
-   * - high resistor corner, 70 C
-     - 747
-     - R4 x 2.875 uA (code 7) = 2.15 V
+   * - ff, high passives, 70 C
+     - 776
+     - R4 x 2.875 uA (code 7) = 2.23 V
      - under 2.25 V
-   * - low resistor corner, 0 C
-     - 577
-     - OTA output at code 0 = 1.25 V
+   * - ss, high passives, 70 C (``make sensor``)
+     - 725
+     - R4 x 2.875 uA (code 7) = 2.09 V
+     - under 2.25 V
+   * - ff, low passives, 0 C (``make sensor``)
+     - 560
+     - OTA output at code 0 = 1.28 V
      - under 1.3 V
+   * - ss, low passives, 0 C
+     - 524
+     - OTA output at code 0 = 1.35 V
+     - under 1.3 V, missed
 
-The window between the two limits is narrow, so R4 should not be changed without repeating both
-figures.
+The ratio of the highest to the lowest R4 is 1.48 for a 0.35 um strip, against the 1.42 that
+the two limits leave, so no length of this strip meets both at every crossing. The length is
+chosen for the ff cases, because the high end is the one that stops the loop: with 110 um strips
+R4 reached 799 kohm at ff, high passives and 70 C, and at code 7 the check channel's gate bus sat
+near VSS, with the sense bus 18.2 mV from VREF and 28.6 dB of loop gain. With 106.8 um strips the
+same case holds the sense bus within 1.0 mV of VREF with 45.5 dB of loop gain and the gate bus at
+0.13 V (stability bench cut to the check channel at code 7, schematic). At ss, low passives and
+0 C the code 0 output of 1.35 V stays inside the 1.6 V output range. A 1.41 um strip would bring
+the ratio to 1.41, inside the window, at about 17 times the area of R4.

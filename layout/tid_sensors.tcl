@@ -69,9 +69,11 @@ rect metal1 -3.0 -2.0 135.0 -1.4
 # with both heads on the ring (VSS), the inner six in series from S4 to G4.
 set rx 66.0
 set ry -9.0
-set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 110 nx 8]
+set strip_length 106.8
+set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l $strip_length nx 8]
 place $cell $rx $ry 90
 
+set head [expr {$strip_length / 2.0}]
 proc strip_y {j} {
     return [expr {$::ry + ($j - 3.5) * 0.83}]
 }
@@ -79,26 +81,26 @@ proc strip_y {j} {
 # tie dummy heads to the ring
 foreach j {0 7} {
     set y [strip_y $j]
-    rect locali [expr {$rx + 57.08}] [expr {$y - 0.085}] [expr {$rx + 57.56}] [expr {$y + 0.085}]
-    rect locali [expr {$rx - 57.56}] [expr {$y - 0.085}] [expr {$rx - 57.08}] [expr {$y + 0.085}]
+    rect locali [expr {$rx + $head + 2.08}] [expr {$y - 0.085}] [expr {$rx + $head + 2.56}] [expr {$y + 0.085}]
+    rect locali [expr {$rx - $head - 2.56}] [expr {$y - 0.085}] [expr {$rx - $head - 2.08}] [expr {$y + 0.085}]
 }
 
 # join strips in series
 foreach {j side} {1 1 2 -1 3 1 4 -1 5 1} {
-    set x [expr {$rx + $side * 56.0}]
+    set x [expr {$rx + $side * ($head + 1.0)}]
     rect metal1 [expr {$x - 0.5}] [expr {[strip_y $j] - 0.125}] [expr {$x + 0.5}] [expr {[strip_y [expr {$j + 1}]] + 0.125}]
 }
 
 # R4 ends
 foreach {j name} {1 S4 6 G4} {
     set y [strip_y $j]
-    rect metal1 [expr {$rx - 60.0}] [expr {$y - 0.125}] [expr {$rx - 56.0}] [expr {$y + 0.125}]
+    rect metal1 [expr {$rx - $head - 5.0}] [expr {$y - 0.125}] [expr {$rx - $head - 1.0}] [expr {$y + 0.125}]
 }
 
 # tie the resistor ring to VSS
-rect viali [expr {$rx + 57.56}] [expr {$ry - 1.0}] [expr {$rx + 57.73}] [expr {$ry + 1.0}]
-rect metal1 [expr {$rx + 57.5}] [expr {$ry - 1.1}] [expr {$rx + 57.8}] [expr {$ry + 1.1}]
-rect metal1 [expr {$rx + 57.5}] [expr {$ry - 0.3}] 135.0 [expr {$ry + 0.3}]
+rect viali [expr {$rx + $head + 2.56}] [expr {$ry - 1.0}] [expr {$rx + $head + 2.73}] [expr {$ry + 1.0}]
+rect metal1 [expr {$rx + $head + 2.5}] [expr {$ry - 1.1}] [expr {$rx + $head + 2.8}] [expr {$ry + 1.1}]
+rect metal1 [expr {$rx + $head + 2.5}] [expr {$ry - 0.3}] 135.0 [expr {$ry + 0.3}]
 
 # P-tap ring
 tap_ring psubdiff psubdiffcont -3.0 -16.0 135.0 32.0
@@ -113,7 +115,7 @@ foreach {name y} {S1 19.0 G1 21.0 S2 23.0 G2 25.0 S3 27.0 G3 29.0} {
 }
 foreach {name j} {S4 1 G4 6} {
     set y [strip_y $j]
-    port_label $name metal1 [expr {$rx - 59.8}] [expr {$y - 0.1}] [expr {$rx - 59.0}] [expr {$y + 0.1}] $index
+    port_label $name metal1 [expr {$rx - $head - 4.8}] [expr {$y - 0.1}] [expr {$rx - $head - 4.0}] [expr {$y + 0.1}] $index
     incr index
 }
 port_label VSS metal1 -2.9 5.0 -2.5 6.0 $index
