@@ -47,8 +47,9 @@ xsource6 OUT IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 
 xsource7 OUT IBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
 
 * miller network
-* 5 pF and about 65 kohm for 75 degrees or more into 10 pF.
-xcomp first_out miller sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* 7 pF and about 65 kohm: 65 deg at ff into 10 pF through the OTA's 150 kohm, where 5 pF gave
+* 55 deg because the load pole sat too near the crossover.
+xcomp first_out miller sky130_fd_pr__cap_mim_m3_1 w=59 l=59
 xzero miller OUT VSS sky130_fd_pr__res_high_po w=0.35 l=70
 
 * second stage return
