@@ -47,9 +47,11 @@ signoff:
 
 # draw the core
 # Magic waits for a prompt after a failed script, so its input is /dev/null. The pad pair is
-# simulated from its own extraction with rs_int=0 on every diode, as in its schematic: the
-# kit's sub-nanohm diode resistance made the 2 us HBM transient of the extracted pair take
-# 6 min instead of 6 s.
+# simulated from its own extraction with the schematic's rs_int on every diode: the kit's
+# sub-nanohm diode resistance made the 2 us HBM transient of the extracted pair take 6 min
+# instead of 6 s.
+diode_rs_int = $(shell sed -nE 's/.*sky130_fd_pr__diode_.* rs_int=([0-9.]+).*/\1/p' cells/pad_pair.spice | head -1)
+
 layout:
 	mkdir -p build/layout
 	for cell in tid_sensors pad_pair kelvin_mux; do \
@@ -59,7 +61,8 @@ layout:
 	  echo "layout: build/layout/$$cell.gds"; \
 	done
 	signoff extract signoff/alamon_core.toml pad_pair -D pad_extraction= --out build/layout/extract --to build/layout/extract
-	sed -E '/sky130_fd_pr__diode_/s/$$/ rs_int=0/' build/layout/extract/pad_pair.spice > build/layout/pad_pair.spice
+	test -n "$(diode_rs_int)"
+	sed -E '/sky130_fd_pr__diode_/s/$$/ rs_int=$(diode_rs_int)/' build/layout/extract/pad_pair.spice > build/layout/pad_pair.spice
 	@echo "layout: build/layout/pad_pair.spice"
 
 extract: layout

@@ -1,35 +1,37 @@
 * alamon test pad pair
 .subckt pad_pair ATB_FORCE ATB_SENSE FORCE_INT SENSE_INT VDD VSS
 
-* The diodes take rs_int=0: the kit's sub-nanohm series resistor leaves uA of rounding
-* error in every node current, which hides the nA leakage. The diode subcircuits take
+* Every diode takes rs_int=111 (ohm um2), because the kit divides rs_int by the area. That is
+* the 1.11 ohm that the kit's ESD diode model puts in series with each device, taken for each
+* 50 x 2 um stripe as drawn, so a four-stripe diode has 0.28 ohm. The kit's own rs_int is
+* sub-nanohm, which made the HBM transient sixty times slower. The diode subcircuits take
 * perim=, and silently ignore pj=.
 
 * force pad primary diodes
 * Four 50 x 2 um stripes carry the 1.3 A HBM peak into the rails
-xforce_up ATB_FORCE VDD sky130_fd_pr__diode_pd2nw_05v5 area=400 perim=416 rs_int=0
-xforce_down VSS ATB_FORCE sky130_fd_pr__diode_pw2nd_05v5 area=400 perim=416 rs_int=0
+xforce_up ATB_FORCE VDD sky130_fd_pr__diode_pd2nw_05v5 area=400 perim=416 rs_int=111
+xforce_down VSS ATB_FORCE sky130_fd_pr__diode_pw2nd_05v5 area=400 perim=416 rs_int=111
 
 * force series resistor
 xforce_res ATB_FORCE FORCE_INT sky130_fd_pr__res_generic_po w=2 l=21  $ 10.4 squares, 520 ohm
 
 * force secondary clamp
 * One 25 x 2 um stripe each; a few mA through the resistor at most
-xforce_up_inner FORCE_INT VDD sky130_fd_pr__diode_pd2nw_05v5 area=50 perim=54 rs_int=0
-xforce_down_inner VSS FORCE_INT sky130_fd_pr__diode_pw2nd_05v5 area=50 perim=54 rs_int=0
+xforce_up_inner FORCE_INT VDD sky130_fd_pr__diode_pd2nw_05v5 area=50 perim=54 rs_int=111
+xforce_down_inner VSS FORCE_INT sky130_fd_pr__diode_pw2nd_05v5 area=50 perim=54 rs_int=111
 
 * sense pad primary diodes
 * Four 50 x 2 um stripes carry the 1.3 A HBM peak into the rails
-xsense_up ATB_SENSE VDD sky130_fd_pr__diode_pd2nw_05v5 area=400 perim=416 rs_int=0
-xsense_down VSS ATB_SENSE sky130_fd_pr__diode_pw2nd_05v5 area=400 perim=416 rs_int=0
+xsense_up ATB_SENSE VDD sky130_fd_pr__diode_pd2nw_05v5 area=400 perim=416 rs_int=111
+xsense_down VSS ATB_SENSE sky130_fd_pr__diode_pw2nd_05v5 area=400 perim=416 rs_int=111
 
 * sense series resistor
 xsense_res ATB_SENSE SENSE_INT sky130_fd_pr__res_generic_po w=2 l=21  $ 10.4 squares, 520 ohm
 
 * sense secondary clamp
 * One 25 x 2 um stripe each; a few mA through the resistor at most
-xsense_up_inner SENSE_INT VDD sky130_fd_pr__diode_pd2nw_05v5 area=50 perim=54 rs_int=0
-xsense_down_inner VSS SENSE_INT sky130_fd_pr__diode_pw2nd_05v5 area=50 perim=54 rs_int=0
+xsense_up_inner SENSE_INT VDD sky130_fd_pr__diode_pd2nw_05v5 area=50 perim=54 rs_int=111
+xsense_down_inner VSS SENSE_INT sky130_fd_pr__diode_pw2nd_05v5 area=50 perim=54 rs_int=111
 
 * trigger network
 xtrigger_res VDD trigger VSS sky130_fd_pr__res_high_po w=0.35 l=500  $ about 500 kohm

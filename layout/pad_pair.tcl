@@ -43,6 +43,18 @@ proc mos {type w l nf cx cy drain_up} {
 set vdd_y 125.5
 set vss_y -3.5
 
+# Draw an n-tap ring in a 1.4 um n-well band whose inner edge is the given box, with metal1
+# on the named sides.
+proc nwell_ring {left bottom right top metal_sides} {
+    set outer 1.4
+    rect nwell [expr {$left - $outer}] [expr {$bottom - $outer}] [expr {$right + $outer}] $bottom
+    rect nwell [expr {$left - $outer}] $top [expr {$right + $outer}] [expr {$top + $outer}]
+    rect nwell [expr {$left - $outer}] $bottom $left $top
+    rect nwell $right $bottom [expr {$right + $outer}] $top
+    tap_ring nsubdiff nsubdiffcont [expr {$left - 1.0}] [expr {$bottom - 1.0}] \
+        [expr {$right + 1.0}] [expr {$top + 1.0}] $metal_sides
+}
+
 # Test pads
 # Primary diodes below and above the pad's plate, the series resistor beside them, and the
 # secondary diodes on the internal spine; the pw2nd rings reach VSS through metal.
@@ -72,6 +84,29 @@ proc pad_group {ox pad internal index} {
     rect metal1 [expr {$ox - 7.2}] 1.43 [expr {$ox + 7.2}] 1.72
     rect metal1 [expr {$ox - 1.0}] -4.5 [expr {$ox + 1.0}] 1.72
     via via1 metal1 metal2 $ox $::vss_y
+
+    # n-well guard ring round the pw2nd diode, to VDD up its right side
+    # It collects the electrons that the n+ stripes inject while the pad is below VSS. Its
+    # bottom bar has no metal1, because the p-tap's VSS strap crosses it there.
+    set inner [list [expr {$ox - 7.45}] 1.04 [expr {$ox + 7.45}] 52.96]
+    nwell_ring {*}$inner {left top right}
+    rect metal1 [expr {$ox + 8.35}] 53.46 [expr {$ox + 9.6}] 53.86
+    rect metal1 [expr {$ox + 9.0}] 53.46 [expr {$ox + 9.6}] 126.0
+    via via1 metal1 metal2 [expr {$ox + 9.3}] $::vdd_y
+
+    # pd2nw diode's outer p-tap ring to VSS down the left side
+    # The generator draws the ring in li alone; metal1 on three bars makes it a guard ring for
+    # the holes that the p+ stripes inject while the pad is above VDD. The top bar is left out,
+    # because the n-well's VDD strap crosses it.
+    rect viali [expr {$ox - 7.69}] 56.5 [expr {$ox - 7.52}] 107.5
+    rect viali [expr {$ox + 7.52}] 56.5 [expr {$ox + 7.69}] 107.5
+    rect viali [expr {$ox - 7.0}] 55.8 [expr {$ox + 7.0}] 55.97
+    rect metal1 [expr {$ox - 7.75}] 55.74 [expr {$ox - 7.46}] 107.56
+    rect metal1 [expr {$ox + 7.46}] 55.74 [expr {$ox + 7.75}] 107.56
+    rect metal1 [expr {$ox - 7.75}] 55.74 [expr {$ox + 7.75}] 56.03
+    rect metal1 [expr {$ox - 9.9}] 56.3 [expr {$ox - 7.46}] 56.9
+    via via1 metal1 metal2 [expr {$ox - 9.6}] 56.6
+    rect metal2 [expr {$ox - 9.9}] [expr {$::vss_y - 1.5}] [expr {$ox - 9.3}] 56.9
 
     # series resistor
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_generic_po w 2 l 21]
