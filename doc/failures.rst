@@ -264,3 +264,24 @@ through a stronger pull-up, over about 1 us. The row then read -48.9 mV at the f
 -46.3 mV at the slow corner, the selected gate at the return to TEST, against the limit of -50 mV.
 The first test-mode reading settles within 1 mV in 333 us instead of 321 us.
 
+
+Check channel out of regulation at ff with high passives
+--------------------------------------------------------
+
+With R4 at six 110 um strips, the check channel at ff, 3.0 V, 70 C with high passives and trim code
+7 held its sense bus 18.2 mV from VREF with 28.6 dB of loop gain (``stability`` at that crossing,
+schematic). ``char/check_resistor.sp`` read R4 at 799 kohm there, 52 kohm more than at ss with high
+passives, because the kit ties the poly CD to the transistor corner and the 0.35 um strip is
+narrow enough to feel it. R4 x 2.875 uA was 2.30 V, so the gate bus sat near VSS, where the OTA's
+sink leaves saturation. Strips of 106.8 um bring R4 x I_F to 2.23 V, and the same case holds the
+sense bus within 1.0 mV of VREF with 45.5 dB of loop gain. The low end at code 0 with ss and low
+passives at 0 C rises to 1.35 V, above the 1.3 V budget, because no length of this strip meets both
+limits at every crossing (see the sensor chapter).
+
+Buffer margin short at the fast corner
+--------------------------------------
+
+With a 5 pF Miller capacitor the buffer's follower loop had 53.1 deg of margin at the fast corner
+in the macro (``stability``) and 54.9 deg standalone through 150 kohm into 10 pF
+(``char/buffer_loop.sp``), because the 10 pF load pole sat close to the crossover. A 7 pF capacitor
+gives 65.5 deg there, and the buffer still settles a 0.5 V step to 1 mV within 9.7 us.

@@ -98,3 +98,16 @@ same case holds the sense bus within 1.0 mV of VREF with 45.5 dB of loop gain an
 0.13 V (stability bench cut to the check channel at code 7, schematic). At ss, low passives and
 0 C the code 0 output of 1.35 V stays inside the 1.6 V output range. A 1.41 um strip would bring
 the ratio to 1.41, inside the window, at about 17 times the area of R4.
+
+Well capacitance
+----------------
+
+Each sensor's n-well is its source, so the well's junction to the substrate loads the source node.
+Neither the schematic nor Magic's extraction carries it: Magic extracts wiring capacitance only,
+and a capacitor in the schematic would have no drawn device to match in LVS. Each sensor has two
+wells of 298.6 um2 and 69.3 um of edge (597 um2 and 139 um in all, read from the drawn layout). With
+the kit's n-well junction (0.09 fF/um2 and 0.58 fF/um at zero bias), that is 78 fF with the source
+at VREF at tt (68 fF at ff, 88 fF at ss) and 134 fF at zero bias, from an AC run of the kit's
+n-well diode model. The extracted source node already carries 82 fF to VSS and 58 fF to its own gate,
+so the well adds about half again to it, which moves the source-node pole well above the loop's
+crossover and is left out of the benches.
