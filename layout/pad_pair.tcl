@@ -128,6 +128,24 @@ proc pad_group {ox pad internal index} {
     rect metal1 [expr {$ox + 16.5}] 94.78 [expr {$ox + 17.5}] 126.0
     via via1 metal1 metal2 [expr {$ox + 17.0}] $::vdd_y
 
+    # n-well guard ring round the secondary pw2nd diode, to VDD up its right side
+    nwell_ring [expr {$ox + 15.04}] 26.54 [expr {$ox + 18.96}] 53.46 {left top right}
+    rect metal1 [expr {$ox + 19.86}] 53.96 [expr {$ox + 20.6}] 54.36
+    rect metal1 [expr {$ox + 20.0}] 53.96 [expr {$ox + 20.6}] 126.0
+    via via1 metal1 metal2 [expr {$ox + 20.3}] $::vdd_y
+
+    # secondary pd2nw diode's outer p-tap ring to the primary's in metal2
+    rect viali [expr {$ox + 14.8}] 68.5 [expr {$ox + 14.97}] 95.5
+    rect viali [expr {$ox + 19.03}] 68.5 [expr {$ox + 19.2}] 95.5
+    rect viali [expr {$ox + 15.5}] 68.3 [expr {$ox + 18.5}] 68.47
+    rect metal1 [expr {$ox + 14.74}] 68.24 [expr {$ox + 15.03}] 95.56
+    rect metal1 [expr {$ox + 18.97}] 68.24 [expr {$ox + 19.26}] 95.56
+    rect metal1 [expr {$ox + 14.74}] 68.24 [expr {$ox + 19.26}] 68.53
+    rect metal1 [expr {$ox + 7.46}] 68.7 [expr {$ox + 8.5}] 69.3
+    via via1 metal1 metal2 [expr {$ox + 8.2}] 69.0
+    via via1 metal1 metal2 [expr {$ox + 15.0}] 69.0
+    rect metal2 [expr {$ox + 7.9}] 68.7 [expr {$ox + 15.3}] 69.3
+
     # internal spine
     rect metal2 [expr {$ox + 16.3}] 28.8 [expr {$ox + 17.7}] 93.2
     return [list [expr {$ox - 1.0}] 60.0 [expr {$ox + 1.0}] 62.0 [expr {$ox + 16.5}] 60.0 [expr {$ox + 17.5}] 62.0]
