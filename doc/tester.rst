@@ -94,9 +94,9 @@ Screen a die against these limits:
      - within 10 mV
      - four times the 2.3 mV sigma of the channel spread (``make mismatch``)
    * - R4
-     - 1.30 to 1.80 V
-     - R4 of 577 to 747 kohm over its corners (``make sensor``) at the corrected 2.33 uA, with
-       40 mV of margin
+     - 1.18 to 1.85 V
+     - R4 of 524 to 776 kohm over every crossing of corner, passives and temperature (sensor
+       chapter, check resistor) at the corrected 2.33 uA, with 40 mV of margin
 
 Read mode
 ---------
