@@ -1,46 +1,6 @@
 # pad_pair layout
-set top pad_pair
-file mkdir build/layout
-file delete -force build/layout/$top.mag build/layout/$top.gds
-load $top
-cellname delete (UNNAMED)
-snap internal
-
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# Keep vias to the end: metal painted later over a via erases its cut.
-set vias {}
-proc via {cut below above x y} {
-    lappend ::vias $cut $below $above [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}] 0.13
-}
-
-proc via_bar {cut below above x1 y1 x2 y2} {
-    lappend ::vias $cut $below $above $x1 $y1 $x2 $y2 0.06
-}
-
-proc paint_vias {} {
-    foreach {cut below above x1 y1 x2 y2 margin} $::vias {
-        foreach layer [list $below $above] {
-            rect $layer [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]
-        }
-        rect $cut $x1 $y1 $x2 $y2
-    }
-}
-
-proc place {cell x y} {
-    load $::top
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um ${y}um
-}
-
-proc port_label {name layer x1 y1 x2 y2 index} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make $index
-}
+source layout/draw.tcl
+open_cell pad_pair
 
 # Place a g5v0d10v5 MOS with its fingers' gates joined and its ring tied to the outer
 # (source) columns. Odd columns are drains; their m2 plate is the upper half of the
@@ -83,6 +43,18 @@ proc mos {type w l nf cx cy drain_up} {
 set vdd_y 125.5
 set vss_y -3.5
 
+# Draw an n-tap ring in a 1.4 um n-well band whose inner edge is the given box, with metal1
+# on the named sides.
+proc nwell_ring {left bottom right top metal_sides} {
+    set outer 1.4
+    rect nwell [expr {$left - $outer}] [expr {$bottom - $outer}] [expr {$right + $outer}] $bottom
+    rect nwell [expr {$left - $outer}] $top [expr {$right + $outer}] [expr {$top + $outer}]
+    rect nwell [expr {$left - $outer}] $bottom $left $top
+    rect nwell $right $bottom [expr {$right + $outer}] $top
+    tap_ring nsubdiff nsubdiffcont [expr {$left - 1.0}] [expr {$bottom - 1.0}] \
+        [expr {$right + 1.0}] [expr {$top + 1.0}] $metal_sides
+}
+
 # Test pads
 # Primary diodes below and above the pad's plate, the series resistor beside them, and the
 # secondary diodes on the internal spine; the pw2nd rings reach VSS through metal.
@@ -113,6 +85,29 @@ proc pad_group {ox pad internal index} {
     rect metal1 [expr {$ox - 1.0}] -4.5 [expr {$ox + 1.0}] 1.72
     via via1 metal1 metal2 $ox $::vss_y
 
+    # n-well guard ring round the pw2nd diode, to VDD up its right side
+    # It collects the electrons that the n+ stripes inject while the pad is below VSS. Its
+    # bottom bar has no metal1, because the p-tap's VSS strap crosses it there.
+    set inner [list [expr {$ox - 7.45}] 1.04 [expr {$ox + 7.45}] 52.96]
+    nwell_ring {*}$inner {left top right}
+    rect metal1 [expr {$ox + 8.35}] 53.46 [expr {$ox + 9.6}] 53.86
+    rect metal1 [expr {$ox + 9.0}] 53.46 [expr {$ox + 9.6}] 126.0
+    via via1 metal1 metal2 [expr {$ox + 9.3}] $::vdd_y
+
+    # pd2nw diode's outer p-tap ring to VSS down the left side
+    # The generator draws the ring in li alone; metal1 on three bars makes it a guard ring for
+    # the holes that the p+ stripes inject while the pad is above VDD. The top bar is left out,
+    # because the n-well's VDD strap crosses it.
+    rect viali [expr {$ox - 7.69}] 56.5 [expr {$ox - 7.52}] 107.5
+    rect viali [expr {$ox + 7.52}] 56.5 [expr {$ox + 7.69}] 107.5
+    rect viali [expr {$ox - 7.0}] 55.8 [expr {$ox + 7.0}] 55.97
+    rect metal1 [expr {$ox - 7.75}] 55.74 [expr {$ox - 7.46}] 107.56
+    rect metal1 [expr {$ox + 7.46}] 55.74 [expr {$ox + 7.75}] 107.56
+    rect metal1 [expr {$ox - 7.75}] 55.74 [expr {$ox + 7.75}] 56.03
+    rect metal1 [expr {$ox - 9.9}] 56.3 [expr {$ox - 7.46}] 56.9
+    via via1 metal1 metal2 [expr {$ox - 9.6}] 56.6
+    rect metal2 [expr {$ox - 9.9}] [expr {$::vss_y - 1.5}] [expr {$ox - 9.3}] 56.9
+
     # series resistor
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_generic_po w 2 l 21]
     place $cell [expr {$ox + 11.0}] 40.0
@@ -132,6 +127,24 @@ proc pad_group {ox pad internal index} {
     rect metal1 [expr {$ox + 15.9}] 94.78 [expr {$ox + 18.1}] 95.07
     rect metal1 [expr {$ox + 16.5}] 94.78 [expr {$ox + 17.5}] 126.0
     via via1 metal1 metal2 [expr {$ox + 17.0}] $::vdd_y
+
+    # n-well guard ring round the secondary pw2nd diode, to VDD up its right side
+    nwell_ring [expr {$ox + 15.04}] 26.54 [expr {$ox + 18.96}] 53.46 {left top right}
+    rect metal1 [expr {$ox + 19.86}] 53.96 [expr {$ox + 20.6}] 54.36
+    rect metal1 [expr {$ox + 20.0}] 53.96 [expr {$ox + 20.6}] 126.0
+    via via1 metal1 metal2 [expr {$ox + 20.3}] $::vdd_y
+
+    # secondary pd2nw diode's outer p-tap ring to the primary's in metal2
+    rect viali [expr {$ox + 14.8}] 68.5 [expr {$ox + 14.97}] 95.5
+    rect viali [expr {$ox + 19.03}] 68.5 [expr {$ox + 19.2}] 95.5
+    rect viali [expr {$ox + 15.5}] 68.3 [expr {$ox + 18.5}] 68.47
+    rect metal1 [expr {$ox + 14.74}] 68.24 [expr {$ox + 15.03}] 95.56
+    rect metal1 [expr {$ox + 18.97}] 68.24 [expr {$ox + 19.26}] 95.56
+    rect metal1 [expr {$ox + 14.74}] 68.24 [expr {$ox + 19.26}] 68.53
+    rect metal1 [expr {$ox + 7.46}] 68.7 [expr {$ox + 8.5}] 69.3
+    via via1 metal1 metal2 [expr {$ox + 8.2}] 69.0
+    via via1 metal1 metal2 [expr {$ox + 15.0}] 69.0
+    rect metal2 [expr {$ox + 7.9}] 68.7 [expr {$ox + 15.3}] 69.3
 
     # internal spine
     rect metal2 [expr {$ox + 16.3}] 28.8 [expr {$ox + 17.7}] 93.2
@@ -259,8 +272,5 @@ port_label SENSE_INT metal2 {*}[lrange $sense_labels 4 7] 4
 port_label VDD metal2 -9.5 [expr {$vdd_y - 0.5}] -8.5 [expr {$vdd_y + 0.5}] 5
 port_label VSS metal2 -9.5 [expr {$vss_y - 0.5}] -8.5 [expr {$vss_y + 0.5}] 6
 
-# Write GDS
-select top cell
-puts "pad_pair: [box values]"
-gds write build/layout/$top.gds
+write_cell
 quit -noprompt
