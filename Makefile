@@ -10,7 +10,7 @@ CODE ?= 4
 
 corner_args = --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
 
-.PHONY: typical corner mismatch testmode sensor crossings seq flow test signoff layout extract plot clean
+.PHONY: typical corner mismatch testmode sensor crossings trim-table seq flow test signoff layout extract plot clean
 .PHONY: model model-dose model-temp model-trim datasheet
 
 typical:
@@ -32,6 +32,9 @@ sensor:
 
 crossings:
 	$(PYTHON) scripts/crossings.py
+
+trim-table:
+	$(PYTHON) scripts/trim_table.py
 
 seq:
 	scripts/seq_sim.sh seq_bench

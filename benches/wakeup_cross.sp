@@ -2,42 +2,39 @@
 .param vdd=3.3 vccd=1.8 dose=356.7 sel0=0 sel1=0 trim2=1 trim1=1 trim0=1 ota_cold=0 buffer_cold=0
 .include macro_bench.spice
 
-* supplies rise in 2 us
-vdd vdd 0 pwl(0 0 2u {vdd})
-vccd vccd 0 pwl(0 0 2u {vccd})
+* supplies up
+* The run starts from the power-down operating point, so the supply ramp, which the sequencing
+* bench covers, costs no timesteps here.
+vdd vdd 0 {vdd}
+vccd vccd 0 {vccd}
 
 * 1 ms of power-down, then PD falls at 1.01 ms on the slowest case of the wake-up bench
-v_pd pd_source 0 pwl(0 0 2u {vccd} 1.01m {vccd} 1.01001m 0)
+v_pd pd_source 0 pwl(0 {vccd} 1.01m {vccd} 1.01001m 0)
 v_test test_source 0 0
-v_sel0 sel0_source 0 pwl(0 0 2u {sel0*vccd})
-v_sel1 sel1_source 0 pwl(0 0 2u {sel1*vccd})
-v_trim2 trim2_source 0 pwl(0 0 2u {trim2*vccd})
-v_trim1 trim1_source 0 pwl(0 0 2u {trim1*vccd})
-v_trim0 trim0_source 0 pwl(0 0 2u {trim0*vccd})
+v_sel0 sel0_source 0 {sel0*vccd}
+v_sel1 sel1_source 0 {sel1*vccd}
+v_trim2 trim2_source 0 {trim2*vccd}
+v_trim1 trim1_source 0 {trim1*vccd}
+v_trim0 trim0_source 0 {trim0*vccd}
 
 * cold start
 * Charge left on the floating first-stage outputs after minutes of power-down is not known, so
-* each is forced to a rail for the last 10 us of power-down and let go as PD falls. VO is read
-* for power-down in the last microsecond, after the forcing has settled.
+* each is forced to a rail through the power-down and let go as PD falls. VO is read for
+* power-down in the last microsecond.
 v_ota_cold ota_cold 0 {ota_cold*vdd}
 v_buffer_cold buffer_cold 0 {buffer_cold*vdd}
-v_cold_hold cold_hold 0 pwl(0 0 1m 0 1.00001m 1 1.01m 1 1.01001m 0)
+v_cold_hold cold_hold 0 pwl(0 1 1.01m 1 1.01001m 0)
 s_ota_cold xdut.xota.first_out ota_cold cold_hold 0 cold_switch
 s_buffer_cold xdut.xbuffer.first_out buffer_cold cold_hold 0 cold_switch
 .model cold_switch sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
 * timestep marks
-* A mark every 2 us after PD falls keeps the settling edge resolved, while power-down is crossed
+* A mark every 4 us after PD falls keeps the settling edge resolved, while power-down is crossed
 * in long steps.
-v_steps steps 0 pwl(0 0 1.009m 0 1.010m 0 1.012m 1m 1.014m 0 1.016m 1m 1.018m 0 1.020m 1m
-+ 1.022m 0 1.024m 1m 1.026m 0 1.028m 1m 1.030m 0 1.032m 1m 1.034m 0 1.036m 1m
-+ 1.038m 0 1.040m 1m 1.042m 0 1.044m 1m 1.046m 0 1.048m 1m 1.050m 0 1.052m 1m
-+ 1.054m 0 1.056m 1m 1.058m 0 1.060m 1m 1.062m 0 1.064m 1m 1.066m 0 1.068m 1m
-+ 1.070m 0 1.072m 1m 1.074m 0 1.076m 1m 1.078m 0 1.080m 1m 1.082m 0 1.084m 1m
-+ 1.086m 0 1.088m 1m 1.090m 0 1.092m 1m 1.094m 0 1.096m 1m 1.098m 0 1.100m 1m
-+ 1.102m 0 1.104m 1m 1.106m 0 1.108m 1m 1.110m 0 1.112m 1m 1.114m 0 1.116m 1m
-+ 1.118m 0 1.120m 1m 1.122m 0 1.124m 1m 1.126m 0 1.128m 1m 1.130m 0 1.132m 1m
-+ 1.134m 0 1.136m 1m 1.138m 0 1.140m 1m)
+v_steps steps 0 pwl(0 0 1.009m 0 1.010m 0 1.014m 1m 1.018m 0 1.022m 1m 1.026m 0 1.030m 1m
++ 1.034m 0 1.038m 1m 1.042m 0 1.046m 1m 1.050m 0 1.054m 1m 1.058m 0 1.062m 1m 1.066m 0 1.070m 1m
++ 1.074m 0 1.078m 1m 1.082m 0 1.086m 1m 1.090m 0 1.094m 1m 1.098m 0 1.102m 1m 1.106m 0 1.110m 1m
++ 1.114m 0 1.118m 1m 1.122m 0 1.126m 1m 1.130m 0 1.134m 1m 1.138m 0 1.142m 1m)
 r_steps steps 0 1meg
 
 .csparam vdd_level={vdd}
@@ -61,7 +58,7 @@ foreach ota_rail 1 0
     alter v_ota_cold dc = 0
     alter v_buffer_cold dc = $&vdd_level
   end
-  tran 10u 1.14m uic
+  tran 10u 1.14m
   let index = vector(length(time))
   let t_end = time[length(time) - 1]
   if t_end < 1.1399m
