@@ -23,7 +23,7 @@ STOP_US = 350
 
 # devices whose threshold is printed fresh and aged
 PROBES = {
-    "OTA load": "xdut.xota.xload_out",
+    "OTA fold source": "xdut.xota.xsource_right1",
     "mirror unit": "xdut.xmirror.xforce_m1",
     "buffer tail": "xdut.xbuffer.xtail1",
 }
