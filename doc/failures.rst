@@ -126,10 +126,14 @@ diode, as its schematic has, and sign-off checks that netlist against the schema
 Open: OTA gain below 80 dB at low output
 ----------------------------------------
 
-The OTA reaches 80 dB only for outputs of 0.4 V and above (43.4 dB at 0.05 V and 65.8 dB at 0.15 V
-from ``char/ota_gain.sp`` at tt),
-because the output sink leaves saturation near VSS. The sense error stays at 0.15 mV or less, which
-is the figure the gain protects, so the first cut keeps the simple stage.
+The first cut reached 80 dB only for outputs of 0.4 V and above (43.4 dB at 0.05 V and 65.8 dB at
+0.15 V from ``char/ota_gain.sp`` at tt), because its output sink left saturation near VSS. The
+folded OTA drives the output with a wide nMOS near weak inversion, which holds its current down to
+a lower drain voltage, and its first stage has more gain. A standalone operating point of the OTA
+with ideal bias (scratch deck, schematic) gave 57.3 dB at 0.05 V, 67.0 dB at 0.08 V and 93.2 dB at
+0.23 V at tt, and 54 to 60 dB at 0.05 V at the slow and fast corners with and without the aged
+pFETs. 80 dB is still missed below about 0.12 V, where any driver of 1.5 uA runs at a few
+thermal voltages of drain voltage. The input error there stays under 0.2 mV.
 
 Open: raw sense error above the 1 mV stretch aim
 ------------------------------------------------
@@ -264,3 +268,50 @@ through a stronger pull-up, over about 1 us. The row then read -48.9 mV at the f
 -46.3 mV at the slow corner, the selected gate at the return to TEST, against the limit of -50 mV.
 The first test-mode reading settles within 1 mV in 333 us instead of 321 us.
 
+
+Readout pFETs aged with the sensors
+-----------------------------------
+
+The readout's own pFETs sit unbiased in power-down, as the sensors do, so the ``aged`` bench shifts
+the threshold of every pFET under the readout by the sensors' law, -0.50 V [1 - exp(-D/118.9 krad)],
+and reads the three sensors at 118.9 and 356.7 krad (``scripts/aged.py``). It adds the shift to each
+device's own ``delvto`` by ``alter``, so the kit's geometry factor on its global threshold parameter
+does not scale it, and the sensors keep exactly the law's shift in their dose sources. Each run
+prints the threshold of an OTA fold source, a mirror unit, a buffer tail device and a sensor
+instance, fresh and aged, and gives no figure if a shift is more than 5 mV off.
+
+On the first cut the OTA's input pair drained into a pFET mirror load, so its drains sat at VDD less
+the load's VSG, and the aged VSG left the top device of the input stack in triode. ``aged`` read
+0.041 mV at tt, 5.741 mV at slow and 0.022 mV at fast (``signoff sim signoff/alamon.toml aged``,
+``tid_sensors``, ``kelvin_mux`` and ``pad_pair`` extracted, commit f4e0df7). The first stage is now
+a folded cascode. Each input drain sits on a long pFET source under a wide cascode on one gate line,
+whose drain voltage is a fraction of its overdrive whatever the threshold, so the input drains stay
+about 0.35 V under VDD. The fold mirror is an nMOS pair at the drivers' current density, and the
+second stage an nMOS driver under a pFET source on the same bias line, so first_out balances at the
+mirror's diode level and the systematic offset stays under 0.1 mV at every corner, aged or not.
+
+Three traps were met on the way, each in a standalone run of the OTA (scratch deck, schematic):
+
+1. With a pFET driver kept, first_out sat at VDD less the driver's VSG, up to 1.2 V from the fold
+   mirror's diode, and the finite first-stage gain turned that into 1.9 mV of systematic offset at
+   fast. An nMOS driver removed the difference.
+2. Short (L = 2 um) pFET cascodes at 2 V of drain voltage added 21 nA to the left branch at fast,
+   70 C, and 21.5 mV of offset. The cascodes are now L = 8 um.
+3. The fold bias line carries 0.06 uA into about 2 pF of gate, and from VDD in power-down it took
+   100 us to fall (aged, slow), so ``aged`` read 1.80 mV on the first sensor. A short copy of the
+   bias branch at about 14 times its current pulls the line down while PRE is high.
+
+The preset replica now takes a copy of the drivers' source current through a switch, in place of
+the resistor whose current scaled with VDD.
+
+Dose effects the benches do not model
+-------------------------------------
+
+The ``aged`` bench moves only the threshold of pFETs, by the sensors' zero-bias law. The kit cannot
+model the edge leakage that dose opens under the field oxide at the edges of off nMOS, so every off
+nMOS on the sensed source node leaks more with dose than any bench shows. In read mode the selected
+source node carries the off source park and clamp of its own channel, and the force and sense buses
+carry the off nMOS halves of the other channels' switches and of the tester switches. The OTA adds
+none, since its input pair meets the sense bus with gates only. Also not modelled are the shift of
+nMOS thresholds, mobility loss from interface traps, the different shift of devices that stay
+biased during reads, and any change of the poly resistors and MIM capacitors.

@@ -10,7 +10,7 @@ CODES = tuple(range(8))
 VREF = 2.4
 CHANNELS = (1, 2, 3, 4)
 
-# OTA output levels, dense near VSS where the output sink leaves saturation
+# OTA output levels, dense near VSS where the output driver leaves saturation
 OTA_LEVELS = (0.03, 0.05, 0.07, 0.1, 0.13, 0.16, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6)
 OTA_NOISE_LEVELS = (0.1, 0.3, 0.8, 1.4)
 BUFFER_LEVELS = (0.02, 0.04, 0.06, 0.08, 0.1, 0.13, 0.16, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2,
