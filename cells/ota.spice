@@ -69,9 +69,9 @@ xcheck_diode ISINK ISINK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 
 xcheck_sink OUT ISINK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17
 
 * miller network
-* 6.3 pF for a 30 kHz loop at the halved input pair current. About 150 kohm stays above 1/gm2 of
-* the drivers at every corner (117 kohm at slow), so the zero stays in the left half plane.
-xcomp first_out miller sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+* 5 pF for a 30 kHz loop at the halved input pair current. About 150 kohm stays well above 1/gm2
+* of the drivers (about 40 kohm at slow), so the zero stays in the left half plane.
+xcomp first_out miller sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xzero miller OUT VSS sky130_fd_pr__res_high_po w=0.35 l=162
 
 * second stage supply
