@@ -302,7 +302,38 @@ Three traps were met on the way, each in a standalone run of the OTA (scratch de
    bias branch at about 14 times its current pulls the line down while PRE is high.
 
 The preset replica now takes a copy of the drivers' source current through a switch, in place of
-the resistor whose current scaled with VDD.
+the resistor whose current scaled with VDD. The Miller resistor is 150 kohm against about 40 kohm
+of 1/gm2 at slow, and the Miller capacitor 5 pF for a loop crossover of 29 to 33 kHz at tt.
+
+The runs of commit 022443b (``signoff sim signoff/alamon.toml BENCH --corner CORNER``, with
+``tid_sensors``, ``kelvin_mux`` and ``pad_pair`` extracted and the rest schematic) read as follows.
+The first cut's figures are from the sign-off run of commit b82486b, and its ``aged`` figures from
+commit f4e0df7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench and corner
+     - first cut
+     - folded OTA
+   * - ``aged`` at tt, slow, fast
+     - 0.041, 5.741, 0.022 mV
+     - 0.064, 0.065, 0.116 mV
+   * - ``sense`` at slow
+     - 0.186 mV
+     - 0.117 mV
+   * - ``wakeup`` at slow, fast
+     - 41.6 us at slow
+     - 50.3, 44.2 us
+   * - ``wakeup_cross`` at slow, 3.6 V, 70 C
+     - 83.3 us
+     - 52.2 us, first_out 49 mV from final at the end of the preset from either rail
+   * - ``stability`` at tt
+     - 63.4 deg loop
+     - 78.4 deg loop, 66.7 deg buffer
+   * - ``supply`` at tt, fast
+     - 12.39 uA, 10.87 nA
+     - 12.41 uA, 10.58 nA
 
 Dose effects the benches do not model
 -------------------------------------
