@@ -129,11 +129,11 @@ Open: OTA gain below 80 dB at low output
 The first cut reached 80 dB only for outputs of 0.4 V and above (43.4 dB at 0.05 V and 65.8 dB at
 0.15 V from ``char/ota_gain.sp`` at tt), because its output sink left saturation near VSS. The
 folded OTA drives the output with a wide nMOS near weak inversion, which holds its current down to
-a lower drain voltage, and its first stage has more gain. A standalone operating point of the OTA
-with ideal bias (scratch deck, schematic) gave 57.3 dB at 0.05 V, 67.0 dB at 0.08 V and 93.2 dB at
-0.23 V at tt, and 54 to 60 dB at 0.05 V at the slow and fast corners with and without the aged
-pFETs. 80 dB is still missed below about 0.12 V, where any driver of 1.5 uA runs at a few
-thermal voltages of drain voltage. The input error there stays under 0.2 mV.
+a lower drain voltage, and its first stage has more gain. ``char/ota_gain.sp`` (``scripts/run_bench.py``,
+schematic, commit 022443b) now gives 58.0 dB at 0.05 V, 83.5 dB at 0.15 V and 103.9 dB at 0.4 V at
+tt, and 60.2, 85.6 and 104.9 dB at ss, 3.0 V, 0 C. 80 dB is still missed below about 0.12 V, where
+any driver of 1.5 uA runs at a few thermal voltages of drain voltage. The input error there stays
+under 0.2 mV.
 
 Open: raw sense error above the 1 mV stretch aim
 ------------------------------------------------
