@@ -28,11 +28,13 @@ r_sense atb_sense 0 10meg
 c_sense atb_sense 0 100p
 
 .option method=gear
-.save v(vo) v(s1) v(s2) v(s3) v(s4) v(g1) v(g2) v(g3) v(g4)
+.save v(vo) v(vref) v(s1) v(s2) v(s3) v(s4) v(g1) v(g2) v(g3) v(g4)
 + v(xsensors.transistor_gate1) v(xsensors.transistor_gate2) v(xsensors.transistor_gate3)
 .control
 set num_threads=1
 let settle = vector(4)
+let source_peak = vector(4)*0 - 1e3
+let vo_peak = vector(4)*0 - 1e3
 let lowest_mv = 0
 tran 0.1u 680u 0 0.5u uic
 set failed = 0
@@ -54,6 +56,7 @@ let const.lowest_mv = 1000*lowest
 
 * settling of VO to 1 mV of the value at the end of each 80 us dwell
 set index = 0
+compose new_channels values 2 3 4 1
 foreach change 110u 190u 270u 350u
   let dwell_end = $change + 80u
   let window_start = dwell_end - 5u
@@ -66,6 +69,23 @@ foreach change 110u 190u 270u 350u
   let outside = abs(v(vo) - final*unitvec(length(time))) gt 1m
   let late = (time - $change)*outside*inside
   let const.settle[$index] = 1e6*maximum(late)
+
+  * peak of the new channel's source above VREF, and of VO, over the dwell
+  let channel_number = new_channels[$index]
+  set channel = "$&channel_number"
+  let above = v(s$channel) - v(vref)
+  let source_high = -1e3
+  let vo_high = -1e3
+  meas tran source_high max above from=$change to=$&dwell_end
+  meas tran vo_high max v(vo) from=$change to=$&dwell_end
+  if source_high < -100
+    set failed = 1
+  end
+  if vo_high < -100
+    set failed = 1
+  end
+  let const.source_peak[$index] = 1e3*source_high
+  let const.vo_peak[$index] = vo_high
   let next = $index + 1
   set index = "$&next"
 end
@@ -76,12 +96,28 @@ let settle_step_2_us = settle[1]
 let settle_step_3_us = settle[2]
 let settle_step_4_us = settle[3]
 let worst_settle_us = maximum(settle)
+let source_peak_step_1_mv = source_peak[0]
+let source_peak_step_2_mv = source_peak[1]
+let source_peak_step_3_mv = source_peak[2]
+let source_peak_step_4_mv = source_peak[3]
+let vo_peak_step_1_v = vo_peak[0]
+let vo_peak_step_2_v = vo_peak[1]
+let vo_peak_step_3_v = vo_peak[2]
+let vo_peak_step_4_v = vo_peak[3]
 if $failed = 0
   echo "settle_step_1_us = $&settle_step_1_us"
   echo "settle_step_2_us = $&settle_step_2_us"
   echo "settle_step_3_us = $&settle_step_3_us"
   echo "settle_step_4_us = $&settle_step_4_us"
   echo "worst_settle_us = $&worst_settle_us"
+  echo "source_peak_step_1_mv = $&source_peak_step_1_mv"
+  echo "source_peak_step_2_mv = $&source_peak_step_2_mv"
+  echo "source_peak_step_3_mv = $&source_peak_step_3_mv"
+  echo "source_peak_step_4_mv = $&source_peak_step_4_mv"
+  echo "vo_peak_step_1_v = $&vo_peak_step_1_v"
+  echo "vo_peak_step_2_v = $&vo_peak_step_2_v"
+  echo "vo_peak_step_3_v = $&vo_peak_step_3_v"
+  echo "vo_peak_step_4_v = $&vo_peak_step_4_v"
   echo "lowest_mv = $&lowest_mv"
 else
   echo "modes: a measure failed, no figure"

@@ -12,6 +12,7 @@ xpa Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 
 xpb Y B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68
 xna Y A stack VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68  $ doubled for the two-high stack
 xnb stack B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68
+xstack_hold stack B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ holds the stack at VDD while B is off, so no edge couples it below VSS
 .ends ctrl_nand2
 
 .subckt ctrl_nand3 A B C Y VDD VSS
@@ -21,6 +22,8 @@ xpc Y C VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 
 xna Y A stack1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68  $ only decodes, so not widened for the stack
 xnb stack1 B stack2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68
 xnc stack2 C VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68
+xstack1_hold stack1 B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ stack nodes held at VDD while the device below is off
+xstack2_hold stack2 C VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 .ends ctrl_nand3
 
 .subckt ctrl_nor2 A B Y VDD VSS
@@ -38,18 +41,32 @@ xn Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 * A park closes at once and opens over about 100 ns, so the charge of its channel drains to VSS
 * instead of pulling the parked node below VSS.
 .subckt ctrl_soft_driver A Y VDD VSS
-xp Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=20 ad=0.42 as=0.42 pd=2.68 ps=2.68  $ about 1 uA, so the switch closes over about 200 ns
+xswitch Y A limit VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68
+xlimit limit VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=20 ad=0.42 as=0.42 pd=2.68 ps=2.68  $ gate on VSS; about 1 uA, so the switch closes over about 200 ns
 xn Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3  $ opens at once
 .ends ctrl_soft_driver
 
 .subckt ctrl_soft_driver_b A Y VDD VSS
 xp Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5  $ opens at once
-xn Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ closes over about 200 ns
+xswitch Y A limit VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xlimit limit VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ gate on VDD; closes over about 200 ns
+xhold limit held VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ holds FSB once the switch is on, against the force bus
+xsense_p held Y VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xsense_n held Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 .ends ctrl_soft_driver_b
 
+* A park or a gate switch closes at once and opens through a small switch over a current
+* limiter, so the channel charge drains to VSS instead of landing on the parked node. The small
+* switch keeps the input edge off the output. Below about 0.9 V, where the driven device is
+* nearly off, the limiter is shorted, so the output is held firmly against coupling.
 .subckt ctrl_park_driver A Y VDD VSS
 xp Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
-xn Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ about 1 uA into 30 fF
+xswitch Y A limit VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xlimit1 limit VDD limit_mid VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ gates on VDD, about 2 uA at ff
+xlimit2 limit_mid VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xhold limit held VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xsense_p held Y VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ weak, so held rises only below about 0.9 V
+xsense_n held Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 .ends ctrl_park_driver
 
 * The tester switches close over about 100 ns, so a tester pad at another voltage moves the
@@ -71,6 +88,8 @@ xreset latch low_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 p
 xforce latch_b FORCE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 xkeep latch latch_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xkeep_b latch_b latch VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xclamp latch latch_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ holds each side at VSS while the other is high, against the input pair's edges
+xclamp_b latch_b latch VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xout latch_b OUT VDD VSS ctrl_inverter
 xout_b latch OUTB VDD VSS ctrl_inverter
 .ends ctrl_level_shifter
@@ -88,9 +107,10 @@ xsquare_n OUT ramp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.
 .ends ctrl_delay_stage
 
 * channel timing
-* On a fall of GATE the G switch opens and the gate park closes at once. F and S open one step T
-* later, when the weak source park closes. On a rise both parks open after T and the switches close
-* after 2T, so the old channel's F and S are open for T before the new ones close.
+* On a fall of SELECT and GATE the old channel's F, S and G open and both parks close in one edge,
+* so the sense bus keeps VREF through the gap. The G switch turns off over tens of ns while the
+* gate park is already closed. On a rise the gate park opens after T and the switches close after
+* 2T. The source park opens only once FSB has fallen, so the new source is never left floating.
 .subckt ctrl_channel SELECT GATE CLEAR_B FS FSB GON GONB ZG ZS FORCE_ON_B GATE_ON_B VDD VSS
 xselect_delay1 SELECT select1 CLEAR_B VDD VSS ctrl_delay_stage
 xselect_delay2 select1 select2 CLEAR_B VDD VSS ctrl_delay_stage
@@ -98,23 +118,22 @@ xgate_delay1 GATE gate1 CLEAR_B VDD VSS ctrl_delay_stage
 xgate_delay2 gate1 gate2 CLEAR_B VDD VSS ctrl_delay_stage
 
 * force and sense switches
-xforce_on select1 select2 FORCE_ON_B VDD VSS ctrl_nand2
+xforce_on SELECT select1 select2 FORCE_ON_B VDD VSS ctrl_nand3
 * The switches close softly, so the force bus shares its charge with the new source slowly and
 * does not couple the parked sources below VSS.
 xforce_drive FORCE_ON_B FS VDD VSS ctrl_soft_driver
 xforce_drive_b FS FSB VDD VSS ctrl_soft_driver_b
 
-* source park, two gates behind the switch so that it never closes first
-xsource_invert select1 select1_b VDD VSS ctrl_inverter
-xsource_buffer select1_b select1_late VDD VSS ctrl_inverter
-xsource_drive select1_late ZS VDD VSS ctrl_park_driver
+* source park, closed while FSB is high
+xsource_sense FSB force_closed VDD VSS ctrl_inverter
+xsource_drive force_closed ZS VDD VSS ctrl_park_driver
 
 * gate switch
 xgate_on GATE gate2 GATE_ON_B VDD VSS ctrl_nand2
-xgate_drive GATE_ON_B GON VDD VSS ctrl_driver
+xgate_drive GATE_ON_B GON VDD VSS ctrl_park_driver
 xgate_drive_b GON GONB VDD VSS ctrl_driver
 
-* gate park, one gate behind the switch
+* gate park
 xgate_park GATE gate1 gate_park VDD VSS ctrl_nand2
 xgate_park_invert gate_park gate_park_b VDD VSS ctrl_inverter
 xgate_park_drive gate_park_b ZG VDD VSS ctrl_park_driver
@@ -247,7 +266,12 @@ xcheck_drive gate4_on_b CHK VDD VSS ctrl_driver
 xcheck_drive_b CHK CHKB VDD VSS ctrl_driver
 * EN rises two gates after PRE and one after PREB falls, so at wake-up neither amplifier's second
 * stage (closed by EN, ENB and PRE, PREB together) connects before its preset has started.
-xenable_delay1 read enable_delay1 VDD VSS ctrl_inverter
+* EN falls one step after read mode ends, so the OTA still holds the gate bus while the gate
+* switch turns off and the old source falls through its sensor.
+xenable_late read read_late flag_b VDD VSS ctrl_delay_stage
+xenable_late_invert read_late read_late_b VDD VSS ctrl_inverter
+xenable_request read_b read_late_b enable_request VDD VSS ctrl_nand2
+xenable_delay1 enable_request enable_delay1 VDD VSS ctrl_inverter
 xenable_delay2 enable_delay1 enable_delay2 VDD VSS ctrl_inverter
 xenable_delay3 enable_delay2 enable_delay3 VDD VSS ctrl_inverter
 xenable_drive enable_delay3 EN VDD VSS ctrl_driver
