@@ -256,8 +256,8 @@ xtimer_source timer BIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 
 xtimer_reset timer read_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xtimer_cap timer VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xtimer_invert timer timer_b VDD VSS ctrl_inverter
-xforce_any force_none force_any VDD VSS ctrl_inverter
 * preset again in the gap of a channel change, so the gate bus meets the new sensor from VSS
+xforce_any force_none force_any VDD VSS ctrl_inverter
 xpreset_when timer force_any preset_when_b VDD VSS ctrl_nand2
 xpreset read preset_when_b preset_b VDD VSS ctrl_nand2
 xread_invert read_b read VDD VSS ctrl_inverter

@@ -262,5 +262,53 @@ TEST falling now clears the window chain and the tester switches' own delay at o
 ``modes`` bench returns to TEST 1.5 us after leaving it. PARK, which now carries 1.6 pF, closes
 through a stronger pull-up, over about 1 us. The row then read -48.9 mV at the fast corner and
 -46.3 mV at the slow corner, the selected gate at the return to TEST, against the limit of -50 mV.
-The first test-mode reading settles within 1 mV in 333 us instead of 321 us.
+The first test-mode reading settles within 1 mV in 333 us instead of 321 us. The next section
+takes the row to -13 mV.
 
+Gate charge at the return to TEST, and the channel change
+---------------------------------------------------------
+
+With the fixes above, ``mode_changes`` read -48.92 mV at the fast corner on the extracted core
+and -57.3 mV (ff, 3.6 V, 70 C) and -54.2 mV (ss, 3.0 V, 0 C) on the schematic, at G1 on the return
+to TEST 1.5 us after leaving it. The park driver's L = 20 um pull-down coupled its input edge onto
+ZG1, which fell to -0.51 V, so the gate park closed about 2 ns after the G switch had opened. The
+gate bus was still at VSS from the preset, so only the switch's nMOS conducted and its channel
+charge landed on G1. Every figure below is from ``benches/modes.sp`` by ``scripts/run_bench.py``
+on the schematic, with the lowest node of ``ctrl`` read from the same run.
+
+The park drivers now pull down through a small switch over two L = 20 um devices whose gates sit
+on VDD, and a skewed inverter on the output shorts the limiter once the output is below about
+0.9 V, so the input edge stays off ZG and a parked-open node is held firmly. The G switch turns
+off through the same driver, so its charge drains into the gate park that is already closed. The
+row then read -27.1 mV (ff) and -32.5 mV (ss), now at G1 on PD entry. There EN fell before the
+switches, so the OTA let go of the gate bus while S1 fell through its own sensor and coupled G1
+down. EN now falls one delay step after read mode ends, and the row reads -13.1 mV (ff) and
+-11.2 mV (ss).
+
+The channel change from 4 to 1 lifted S1 to 0.715 V (ff) and 0.467 V (ss) above VREF, because the
+sense bus followed the parked S4 down in the gap and the OTA wound the gate bus up. F, S and G of
+the old channel now open in one edge, with both parks, and the source park of the new channel
+opens only once its FSB has fallen. That alone gave steps 1 to 3 of 4.7 to 13 us, but the
+check channel's gate level (0.87 V at ff) still reached S1 (+0.68 V) and step 4 took 23.8 us (ff)
+and 26.9 us (ss). PRE is therefore raised again while no force switch is closed in read mode,
+which holds the gate bus at VSS through the gap. The peak of S1 falls to +0.26 V (ff) and
++0.17 V (ss), and the worst step settles in 22.1 us (ff) and 23.1 us (ss) against 24.4 and
+27.6 us before. The aim of 20 us is missed on the step to the check channel and on steps between
+equal sensors (16 to 22 us), because the preset restarts the OTA's first stage from its replica
+level and the loop then slews and settles at its own rate. The OTA's settling, not the control,
+sets what remains.
+
+The logic nodes of ``ctrl`` went down to -0.53 V (ff) and -0.52 V (ss): ZG from the park
+drivers, the internal nodes of the NAND stacks (to -0.49 V), the level shifters' latches (to
+-0.48 V) and FSB, whose L = 20 um pull-down let the w = 48 um sense switch couple it to -0.32 V at
+TEST entry. The NAND stacks now carry a pMOS that holds each internal node at VDD while the device
+below it is off, each latch side has an nMOS held by the other side, and the soft drivers of FS
+and FSB switch through a small device over a limiter with its gate on a rail, FSB also with the
+held pull-down. The lowest logic node is then -0.22 V (ff, ``read_b`` of the read decode, coupled
+by the NOR that follows it) and -0.15 V (ss). A hold on the NOR's internal node was tried and
+dropped, since its swing coupled ``read_b`` to -0.37 V.
+
+On the extracted core (``signoff sim signoff/alamon.toml modes --corner slow``) the row reads
+-39.3 mV, at S4 about 1 us after PD falls, where the schematic reads -11.2 mV. The off channels'
+sources follow the force bus through the extracted capacitance of their open force switches while
+only their weak parks hold them, so the aim of -25 mV is not met on the extracted core yet.
