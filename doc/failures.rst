@@ -302,13 +302,15 @@ The logic nodes of ``ctrl`` went down to -0.53 V (ff) and -0.52 V (ss): ZG from 
 drivers, the internal nodes of the NAND stacks (to -0.49 V), the level shifters' latches (to
 -0.48 V) and FSB, whose L = 20 um pull-down let the w = 48 um sense switch couple it to -0.32 V at
 TEST entry. The NAND stacks now carry a pMOS that holds each internal node at VDD while the device
-below it is off, each latch side has an nMOS held by the other side, and the soft drivers of FS
-and FSB switch through a small device over a limiter with its gate on a rail, FSB also with the
-held pull-down. The lowest logic node is then -0.22 V (ff, ``read_b`` of the read decode, coupled
+below it is off, each latch side has an nMOS held by the other side, and the soft driver of FSB
+pulls down through a small switch over a limiter with its gate on VDD. The lowest logic node is then -0.22 V (ff, ``read_b`` of the read decode, coupled
 by the NOR that follows it) and -0.15 V (ss). A hold on the NOR's internal node was tried and
 dropped, since its swing coupled ``read_b`` to -0.37 V.
 
-On the extracted core (``signoff sim signoff/alamon.toml modes --corner slow``) the row reads
--39.3 mV, at S4 about 1 us after PD falls, where the schematic reads -11.2 mV. The off channels'
-sources follow the force bus through the extracted capacitance of their open force switches while
-only their weak parks hold them, so the aim of -25 mV is not met on the extracted core yet.
+On the extracted core the row reads -39.3 mV at the slow corner and -52.1 mV at the fast corner
+(``signoff sim signoff/alamon.toml modes``), at S4 0.6 to 1 us after PD falls, when channel 1's
+force switch closes, where the schematic reads -11.2 and -13.1 mV. The off channels' sources
+follow the force bus through the extracted capacitance of their open force switches while only
+their weak parks hold them. The fast corner misses the limit of -50 mV by 2.1 mV. Restoring the
+old FS driver (-52.1 mV) and dropping a held pull-down on FSB (-52.0 mV) did not move it, so the
+cause lies in another part of this change and is still open.
