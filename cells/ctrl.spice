@@ -205,14 +205,16 @@ xtest_ramp TT VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21  $ 0.9 pF: the tester swi
 xtest_ramp_b TTB VDD sky130_fd_pr__cap_mim_m3_1 w=21 l=21  $ to VDD, so TTB follows a VDD ramp and the switches stay open
 
 * sensor clamp, closed out of read and test mode
-* It opens with EN and closes four steps after power-down, once the weak source parks have let
-* the sources down. Its MIM makes PARK follow VDD from the start of a supply ramp, so the clamps
-* hold the sources before the logic works.
+* It opens three steps after power-down ends, one step after the new channel's switches have
+* closed, because the force and sense buses float up to about 3 V in power-down and their charge
+* must land on the clamped source, not couple the parked sources below VSS. It closes four steps
+* after power-down, once the weak source parks have let the sources down. Its MIM makes PARK
+* follow VDD from the start of a supply ramp, so the clamps hold the sources before the logic works.
 xactive_delay1 active active1 flag_b VDD VSS ctrl_delay_stage
 xactive_delay2 active1 active2 flag_b VDD VSS ctrl_delay_stage
 xactive_delay3 active2 active3 flag_b VDD VSS ctrl_delay_stage
 xactive_delay4 active3 active4 flag_b VDD VSS ctrl_delay_stage
-xclamp active active4 clamp VDD VSS ctrl_nor2
+xclamp active3 active4 clamp VDD VSS ctrl_nor2
 
 * test entry window
 * The clamps also close for ten steps from TEST entry, so every sensor terminal is held while the
