@@ -38,10 +38,15 @@ xp Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5  $ 20 fF
 xn Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 .ends ctrl_driver
 
-* A park closes at once and opens over about 100 ns, so the charge of its channel drains to VSS
-* instead of pulling the parked node below VSS.
+* The force and sense switches close over about 0.5 us through a current limiter, so their nMOS
+* carries the sense bus down onto the new source as a follower before FSB falls. A bus that
+* fell at once would couple the parked sources below VSS through the off sense switches.
 .subckt ctrl_soft_driver A Y VDD VSS
-xp Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=20 ad=0.42 as=0.42 pd=2.68 ps=2.68  $ about 1 uA, so the switch closes over about 200 ns
+xswitch Y A limit1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xlimit1 limit1 VSS limit2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ gates on VSS, four in series
+xlimit2 limit2 VSS limit3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xlimit3 limit3 VSS limit4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xlimit4 limit4 VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xn Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3  $ opens at once
 .ends ctrl_soft_driver
 
@@ -115,8 +120,6 @@ xgate_delay2 gate1 gate2 CLEAR_B VDD VSS ctrl_delay_stage
 
 * force and sense switches
 xforce_on SELECT select1 select2 FORCE_ON_B VDD VSS ctrl_nand3
-* The switches close softly, so the force bus shares its charge with the new source slowly and
-* does not couple the parked sources below VSS.
 xforce_drive FORCE_ON_B FS VDD VSS ctrl_soft_driver
 xforce_drive_b FS FSB VDD VSS ctrl_soft_driver_b
 
