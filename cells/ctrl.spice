@@ -12,6 +12,7 @@ xpa Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 
 xpb Y B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68
 xna Y A stack VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68  $ doubled for the two-high stack
 xnb stack B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68
+xstack_hold stack B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ holds the stack at VDD while B is off, so no edge couples it below VSS
 .ends ctrl_nand2
 
 .subckt ctrl_nand3 A B C Y VDD VSS
@@ -21,6 +22,8 @@ xpc Y C VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 
 xna Y A stack1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68  $ only decodes, so not widened for the stack
 xnb stack1 B stack2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68
 xnc stack2 C VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=1 ad=0.42 as=0.42 pd=2.68 ps=2.68
+xstack1_hold stack1 B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ stack nodes held at VDD while the device below is off
+xstack2_hold stack2 C VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 .ends ctrl_nand3
 
 .subckt ctrl_nor2 A B Y VDD VSS
@@ -35,21 +38,39 @@ xp Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5  $ 20 fF
 xn Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 .ends ctrl_driver
 
-* A park closes at once and opens over about 100 ns, so the charge of its channel drains to VSS
-* instead of pulling the parked node below VSS.
+* The force and sense switches close over about 0.5 us through a current limiter, so their nMOS
+* carries the sense bus down onto the new source as a follower before FSB falls. A bus that
+* fell at once would couple the parked sources below VSS through the off sense switches.
 .subckt ctrl_soft_driver A Y VDD VSS
-xp Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=20 ad=0.42 as=0.42 pd=2.68 ps=2.68  $ about 1 uA, so the switch closes over about 200 ns
+xswitch Y A limit1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xlimit1 limit1 VSS limit2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ gates on VSS, four in series
+xlimit2 limit2 VSS limit3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xlimit3 limit3 VSS limit4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xlimit4 limit4 VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xn Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3  $ opens at once
 .ends ctrl_soft_driver
 
 .subckt ctrl_soft_driver_b A Y VDD VSS
 xp Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5  $ opens at once
-xn Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ closes over about 200 ns
+xswitch Y A limit VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xlimit limit VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ gate on VDD; closes over about 200 ns
+xhold limit held VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ holds FSB once the switch is on, against the force bus at TEST entry
+xsense_p held Y VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xsense_n held Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 .ends ctrl_soft_driver_b
 
+* A park or a gate switch closes at once and opens through a small switch over a current
+* limiter, so the channel charge drains to VSS instead of landing on the parked node. The small
+* switch keeps the input edge off the output. Below about 0.9 V, where the driven device is
+* nearly off, the limiter is shorted, so the output is held firmly against coupling.
 .subckt ctrl_park_driver A Y VDD VSS
 xp Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
-xn Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ about 1 uA into 30 fF
+xswitch Y A limit VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xlimit1 limit VDD limit_mid VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ gates on VDD, about 2 uA at ff
+xlimit2 limit_mid VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xhold limit held VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xsense_p held Y VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ weak, so held rises only below about 0.9 V
+xsense_n held Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 .ends ctrl_park_driver
 
 * The tester switches close over about 100 ns, so a tester pad at another voltage moves the
@@ -71,6 +92,8 @@ xreset latch low_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 p
 xforce latch_b FORCE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 xkeep latch latch_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xkeep_b latch_b latch VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xclamp latch latch_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ holds each side at VSS while the other is high, against the input pair's edges
+xclamp_b latch_b latch VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xout latch_b OUT VDD VSS ctrl_inverter
 xout_b latch OUTB VDD VSS ctrl_inverter
 .ends ctrl_level_shifter
@@ -88,9 +111,10 @@ xsquare_n OUT ramp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.
 .ends ctrl_delay_stage
 
 * channel timing
-* On a fall of GATE the G switch opens and the gate park closes at once. F and S open one step T
-* later, when the weak source park closes. On a rise both parks open after T and the switches close
-* after 2T, so the old channel's F and S are open for T before the new ones close.
+* On a fall of SELECT and GATE the old channel's F, S and G open and both parks close in one edge,
+* so the sense bus keeps VREF through the gap. The G switch turns off over tens of ns while the
+* gate park is already closed. On a rise the gate park opens after T and the switches close after
+* 2T. The source park opens only once FSB has fallen, so the new source is never left floating.
 .subckt ctrl_channel SELECT GATE CLEAR_B FS FSB GON GONB ZG ZS FORCE_ON_B GATE_ON_B VDD VSS
 xselect_delay1 SELECT select1 CLEAR_B VDD VSS ctrl_delay_stage
 xselect_delay2 select1 select2 CLEAR_B VDD VSS ctrl_delay_stage
@@ -98,23 +122,20 @@ xgate_delay1 GATE gate1 CLEAR_B VDD VSS ctrl_delay_stage
 xgate_delay2 gate1 gate2 CLEAR_B VDD VSS ctrl_delay_stage
 
 * force and sense switches
-xforce_on select1 select2 FORCE_ON_B VDD VSS ctrl_nand2
-* The switches close softly, so the force bus shares its charge with the new source slowly and
-* does not couple the parked sources below VSS.
+xforce_on SELECT select1 select2 FORCE_ON_B VDD VSS ctrl_nand3
 xforce_drive FORCE_ON_B FS VDD VSS ctrl_soft_driver
 xforce_drive_b FS FSB VDD VSS ctrl_soft_driver_b
 
-* source park, two gates behind the switch so that it never closes first
-xsource_invert select1 select1_b VDD VSS ctrl_inverter
-xsource_buffer select1_b select1_late VDD VSS ctrl_inverter
-xsource_drive select1_late ZS VDD VSS ctrl_park_driver
+* source park, closed while FSB is high
+xsource_sense FSB force_closed VDD VSS ctrl_inverter
+xsource_drive force_closed ZS VDD VSS ctrl_park_driver
 
 * gate switch
 xgate_on GATE gate2 GATE_ON_B VDD VSS ctrl_nand2
-xgate_drive GATE_ON_B GON VDD VSS ctrl_driver
+xgate_drive GATE_ON_B GON VDD VSS ctrl_park_driver
 xgate_drive_b GON GONB VDD VSS ctrl_driver
 
-* gate park, one gate behind the switch
+* gate park
 xgate_park GATE gate1 gate_park VDD VSS ctrl_nand2
 xgate_park_invert gate_park gate_park_b VDD VSS ctrl_inverter
 xgate_park_drive gate_park_b ZG VDD VSS ctrl_park_driver
@@ -190,14 +211,16 @@ xtest_ramp TT VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21  $ 0.9 pF: the tester swi
 xtest_ramp_b TTB VDD sky130_fd_pr__cap_mim_m3_1 w=21 l=21  $ to VDD, so TTB follows a VDD ramp and the switches stay open
 
 * sensor clamp, closed out of read and test mode
-* It opens with EN and closes four steps after power-down, once the weak source parks have let
-* the sources down. Its MIM makes PARK follow VDD from the start of a supply ramp, so the clamps
-* hold the sources before the logic works.
+* It opens three steps after power-down ends, one step after the new channel's switches have
+* closed, because the force and sense buses float up to about 3 V in power-down and their charge
+* must land on the clamped source, not couple the parked sources below VSS. It closes four steps
+* after power-down, once the weak source parks have let the sources down. Its MIM makes PARK
+* follow VDD from the start of a supply ramp, so the clamps hold the sources before the logic works.
 xactive_delay1 active active1 flag_b VDD VSS ctrl_delay_stage
 xactive_delay2 active1 active2 flag_b VDD VSS ctrl_delay_stage
 xactive_delay3 active2 active3 flag_b VDD VSS ctrl_delay_stage
 xactive_delay4 active3 active4 flag_b VDD VSS ctrl_delay_stage
-xclamp active active4 clamp VDD VSS ctrl_nor2
+xclamp active3 active4 clamp VDD VSS ctrl_nor2
 
 * test entry window
 * The clamps also close for ten steps from TEST entry, so every sensor terminal is held while the
@@ -237,7 +260,10 @@ xtimer_source timer BIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 
 xtimer_reset timer read_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xtimer_cap timer VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xtimer_invert timer timer_b VDD VSS ctrl_inverter
-xpreset read timer_b preset_b VDD VSS ctrl_nand2
+* preset again in the gap of a channel change, so the gate bus meets the new sensor from VSS
+xforce_any force_none force_any VDD VSS ctrl_inverter
+xpreset_when timer force_any preset_when_b VDD VSS ctrl_nand2
+xpreset read preset_when_b preset_b VDD VSS ctrl_nand2
 xread_invert read_b read VDD VSS ctrl_inverter
 xpreset_drive preset_b PRE VDD VSS ctrl_driver
 xpreset_drive_b PRE PREB VDD VSS ctrl_driver
@@ -247,7 +273,12 @@ xcheck_drive gate4_on_b CHK VDD VSS ctrl_driver
 xcheck_drive_b CHK CHKB VDD VSS ctrl_driver
 * EN rises two gates after PRE and one after PREB falls, so at wake-up neither amplifier's second
 * stage (closed by EN, ENB and PRE, PREB together) connects before its preset has started.
-xenable_delay1 read enable_delay1 VDD VSS ctrl_inverter
+* EN falls one step after read mode ends, so the OTA still holds the gate bus while the gate
+* switch turns off and the old source falls through its sensor.
+xenable_late read read_late flag_b VDD VSS ctrl_delay_stage
+xenable_late_invert read_late read_late_b VDD VSS ctrl_inverter
+xenable_request read_b read_late_b enable_request VDD VSS ctrl_nand2
+xenable_delay1 enable_request enable_delay1 VDD VSS ctrl_inverter
 xenable_delay2 enable_delay1 enable_delay2 VDD VSS ctrl_inverter
 xenable_delay3 enable_delay2 enable_delay3 VDD VSS ctrl_inverter
 xenable_drive enable_delay3 EN VDD VSS ctrl_driver
