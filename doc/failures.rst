@@ -411,10 +411,65 @@ pulls down through a small switch over a limiter with its gate on VDD. The lowes
 by the NOR that follows it) and -0.15 V (ss). A hold on the NOR's internal node was tried and
 dropped, since its swing coupled ``read_b`` to -0.37 V.
 
-On the extracted core the row reads -39.3 mV at the slow corner and -52.1 mV at the fast corner
-(``signoff sim signoff/alamon.toml modes``), at S4 0.6 to 1 us after PD falls, when channel 1's
-force switch closes, where the schematic reads -11.2 and -13.1 mV. The off channels' sources
-follow the force bus through the extracted capacitance of their open force switches while only
-their weak parks hold them. The fast corner misses the limit of -50 mV by 2.1 mV. Restoring the
-old FS driver (-52.1 mV) and dropping a held pull-down on FSB (-52.0 mV) did not move it, so the
-cause lies in another part of this change and is still open.
+On the extracted core the row then read -39.3 mV at the slow corner and -52.1 mV at the fast
+corner (``signoff sim signoff/alamon.toml modes``), at S4 0.6 to 1 us after PD falls, where the
+schematic reads -11.2 and -13.1 mV. Restoring the old FS driver (-52.1 mV) and dropping a held
+pull-down on FSB (-52.0 mV) did not move it. A shortened deck of the same extracted core (wake on
+channel 1, power-down for 40 us, fast corner) gave -46.2 mV with this ``ctrl`` and -25.4 mV with the
+one before it, and its waveforms show the cause. F and S now open in the same edge as PD, so the
+force and sense buses are left floating near VREF instead of following the old source down, and
+over the power-down the sense bus drifts up to 3.08 V (2.16 V before). At PD exit channel 1's
+switches close on its discharged source, the sense bus falls by 1.1 V within about 30 ns, and the
+w = 48 um sense switch of the check channel couples S4 down while only its weak park holds it.
+The same fall at each channel change gave -33 mV at S4 once the PD exit was mended.
+
+Two changes in ``ctrl`` mend it. The sensor clamp now opens three steps after PD falls instead of
+at once, one step after the new channel's switches have closed, so the buses' charge lands on a
+clamped source whatever level they floated to (S4 -3.7 mV in the shortened deck). The force
+switch driver now pulls FS up through four L = 20 um pMOS in series, so FS rises over about
+0.5 us, and the nMOS halves of the force and sense switches carry the sense bus down onto the new
+source as a follower before FSB falls and the pMOS halves close. A limiter at the VDD end of the
+stack was also tried. It slowed FS further (S4 -11.7 mV) but released the preset while the
+switches were still half closed, so the new source overshot VREF by 0.19 V and the step settled
+1.4 us later.
+
+With the folded OTA in place the row reads as follows, with the worst step's settling to 1 mV and
+the peak of S1 above VREF on the step from channel 4 to 1. The extracted runs are ``signoff sim
+signoff/alamon.toml modes --corner CORNER`` (``tid_sensors``, ``kelvin_mux`` and ``pad_pair``
+extracted, the rest schematic) and the schematic runs ``scripts/run_bench.py benches/modes.sp``,
+all of commit a49974f.
+
+==========  ============  ============  ================  ==================
+corner      netlist       lowest (mV)   worst step (us)   S1 peak, 4 to 1
+==========  ============  ============  ================  ==================
+tt          extracted     -15.0         31.4              +441 mV
+slow        extracted     -12.0         33.7              +333 mV
+fast        extracted     -16.6         30.1              +518 mV
+ff          schematic     -11.2         29.9              +510 mV
+ss          schematic     -18.9         33.3              +321 mV
+==========  ============  ============  ================  ==================
+
+Open: channel steps settle in 19 to 34 us
+-----------------------------------------
+
+A step between two sensors settles to 1 mV in 16 to 26 us and a step to or from the check channel
+in 25 to 34 us (the table above), against an aim of 20 us. With the earlier OTA the worst step was
+22 to 24 us. The gap preset holds the gate bus at VSS, so every step starts the loop again. A step
+between sensors then settles linearly with the loop's closed-loop time constant of about 4.5 us
+(ff), and a step of 0.66 V to or from the check channel first slews at the first stage's
+tail current over the Miller capacitor (0.5 uA into 5 pF, 0.1 V/us). On the step from channel 4
+the gate bus falls 0.91 V into the preset and pulls first_out to about 0.07 V through the Miller
+capacitor, the short gap does not let the replica restore it, and the gate bus overshoots to
+0.8 V once the preset ends (waveforms of a scratch copy of the ff run, schematic). Two attempts
+did not reach the aim (``scripts/run_bench.py benches/modes.sp``, schematic, ff and ss).
+
+1. PRE held four delay steps past the closing of the new force switch, so the replica restores
+   first_out. The step from channel 4 fell to 26.2 and 18.8 us and its S1 peak to +228 and
+   +69 mV, but steps between sensors rose to 28 and 32 us and the row to -24.2 and -28.5 mV.
+2. An nMOS that holds the check sink's line at VSS outside the check channel, in case its slow
+   decay loaded the gate bus. Nothing moved by more than 0.5 us.
+
+Neither is kept. Faster steps need a faster loop (more tail current or a smaller Miller capacitor,
+against the supply budget and the loop's margin) or a gate bus held at its old level between
+equal sensors. The sequencer gives VO 153.6 us after each SEL change at 10 MHz, and ``readout``
+reads each channel 100 us after its step, so no row depends on it.
