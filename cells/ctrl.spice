@@ -173,6 +173,7 @@ xshift_trim0 TRIM0 trim0_h trim0_hb VSS VDD VCCD VSS ctrl_level_shifter
 * mode decode
 xactive pd_h vccd_missing active VDD VSS ctrl_nor2
 xread active test_hb read_b VDD VSS ctrl_nand2
+xread_hold read_b VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ 32 fF, so the edges of the gates it drives do not couple read_b below VSS
 xtest active test_h test_active_b VDD VSS ctrl_nand2
 xtest_invert test_active_b test_active VDD VSS ctrl_inverter
 

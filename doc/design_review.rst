@@ -355,3 +355,124 @@ scratch run where none was kept).
        the new time.
      - ``testmode`` prints each channel's settling.
 
+
+Review of the signed-off macro
+------------------------------
+
+The signed-off macro was reviewed again with its readout aged as the sensors are, at the crossings
+of the ranges, and as a new user meets its make targets. Its repairs changed the OTA's first stage,
+the control of a channel change and the runs' own checks. Figures name their run: ``signoff sim
+signoff/alamon.toml BENCH --corner CORNER`` with ``tid_sensors``, ``kelvin_mux`` and ``pad_pair``
+extracted and the rest schematic, or ``scripts/run_bench.py`` on the schematic, each of commit
+a49974f unless the row names another. The final figures of every row are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 42
+     - The readout's own pFETs sit unbiased in power-down, as the sensors do, and shift with dose.
+       With every one of them shifted by the sensors' law, the OTA's input stack left saturation
+       under its pFET load, and ``aged`` read 5.741 mV at slow (commit f4e0df7).
+     - major
+     - The OTA's first stage is a folded cascode whose input drains sit a fraction of an overdrive
+       under VDD whatever the threshold, with an nMOS fold mirror and an nMOS driver. The off nMOS
+       on the source node (its own park and clamp, and the nMOS halves of the other switches on the
+       buses) are listed with what the kit cannot model in ``doc/failures.rst``.
+     - ``aged`` at every corner, row ``aged_sense_error`` (0.063 mV at slow); each run prints the
+       aged threshold of four sample devices; ``tests/test_aged.py``.
+   * - 43
+     - ``mode_changes`` read -48.92 mV at fast against -50 mV, at G1 on the return to TEST, because
+       the park driver's input edge kicked ZG1 to -0.51 V and the gate park closed late.
+     - major
+     - Park drivers pull down through a small switch over limiters, the G switch turns off softly,
+       EN falls one step after read mode, F, S and G open in one edge, the sensor clamp opens three
+       steps after PD falls, and FS rises through a four-device limiter.
+     - ``modes`` at every corner: -15.0, -12.0 and -16.6 mV at tt, slow and fast, -11.2 and
+       -18.9 mV on the schematic at ff and ss.
+   * - 44
+     - The buffer had 53.1 deg of margin at fast into its 10 pF load.
+     - minor
+     - Miller capacitor of 7 pF.
+     - ``stability`` at every corner (68.2 deg at fast); ``char/buffer_loop.sp``.
+   * - 45
+     - The OTA's Miller zero lay in the right half plane at slow (Rz about 50 kohm against 1/gm2 of
+       117 kohm).
+     - minor
+     - The folded OTA's Rz is 150 kohm against about 40 kohm of 1/gm2 at slow.
+     - ``stability`` at every corner (77.3 deg at fast) and at the eight crossings
+       (``doc/crossings.rst``).
+   * - 46
+     - At ff, 3.0 V, 70 C with high passives and code 7 the check channel did not regulate: R4 I_F
+       was 2.30 V, the sense bus sat 18.2 mV off VREF and the loop gain was 28.6 dB.
+     - major
+     - R4's strips are 106.8 um long, so R4 I_F is 2.23 V there. The low end at code 0 with ss,
+       low passives and 0 C rises to 1.35 V against the plan's 1.3 V, which stays open.
+     - ``stability`` at that crossing (1.03 mV, 45.5 dB) and at all eight crossings
+       (``doc/crossings.rst``); ``signoff/pending`` row ``check-resistor-low-end``.
+   * - 47
+     - At ss, 3.0 V, 70 C, code 7 and 356.7 krad both output stages are in triode and VO is 33 to
+       36 mV.
+     - minor
+     - The datasheet gives, from runs, the trim codes that keep VO in range and the sense error
+       within 2 mV at each corner and crossing.
+     - ``make trim-table`` (``benches/trim_codes.sp``), generated ``doc/trim_codes.rst``.
+   * - 48
+     - The preset's boost resistor passed a current that scaled with VDD, so first_out was 140 mV
+       off at 3.6 V when the preset ended and ``wakeup_crossings`` read 83.3 us.
+     - minor
+     - The replica takes a switched copy of the drivers' source current.
+     - ``wakeup_cross`` at every corner, row ``wakeup_crossings``.
+   * - 49
+     - On the step from channel 4 to 1, S1 rose to 2.87 V (slow) and 3.12 V (fast) and the steps
+       settled in 24 to 28 us, because the sense bus followed the parked S4 down in the gap.
+     - minor
+     - S opens with G, and the gate bus is preset in the gap. S1 now peaks 0.33 V (slow) and
+       0.52 V (fast) above VREF. The steps settle in 19 to 34 us, against an aim of 20 us, which
+       stays open with three attempts recorded.
+     - ``modes`` prints each step's settling and the S1 peak; ``signoff/pending`` row
+       ``channel-step-settling``.
+   * - 50
+     - ``sense`` at ff, 3.0 V, 70 C read 0.0355 mV, which sign-off refuses as a unit mistake.
+     - major
+     - ``sense`` lists ``error_mv`` under ``as_printed``.
+     - ``signoff run`` at the locked corners.
+   * - 51
+     - ``make corner`` simulated at 5 V and printed twelve made-up figures at 200 C, ``make typical``
+       was silent for 75 s, and ``make model`` took no trim code and any dose.
+     - major
+     - ``run_bench`` refuses a supply, VCCD or temperature outside the specification's ranges;
+       decks start their figures from failing values and print them only after a finished
+       transient; ``readout`` prints each VO as it is read; ``make model`` takes ``CODE=`` and
+       refuses a dose past 356.7 krad.
+     - ``tests/test_run_bench.py`` (bad VDD, bad TEMP, aborted transient, broken deck);
+       ``tests/test_model.py``.
+   * - 52
+     - The pad pair's HBM bench had no diode series resistance, the pad diodes had no
+       minority-carrier guard ring, and logic nodes of ``ctrl`` went 0.2 to 0.3 V below VSS.
+     - minor
+     - Pad diodes carry the kit's series resistance (``rs_int=111``), each has a guard ring, NAND
+       stacks hold their inner nodes, latch sides are clamped, FSB's driver holds once low and
+       ``read_b`` carries 32 fF.
+     - ``hbm`` and ``core_pads``; DRC and LVS of ``pad_pair``; the lowest node of ``ctrl`` in
+       ``modes`` with every node saved (scratch copy of the ff run of commit a49974f with that
+       capacitor added, schematic) is -0.170 V, against -0.225 V without it.
+   * - 53
+     - CI took 1443 s on an idle machine, 1225 s of it the macro's benches, set by ``stability``
+       (707 to 798 s a corner) and ``wakeup`` (609 to 650 s a corner).
+     - minor
+     - ``stability`` reads each operating point from the AC run that needs it and starts one
+       optran, and ``wakeup`` starts from the power-down operating point with a shorter tail.
+     - CI_FIGURE
+   * - 54
+     - The three layout scripts repeated their painting procedures, and the sensor wells'
+       capacitance was not checked on the extracted sensors.
+     - minor
+     - One sourced ``layout/draw.tcl``; the wells' 597 um2 give 78 fF at VREF at tt (68 to 88 fF over
+       the corners) against 82 fF source to VSS in the extraction (``doc/sensor.rst``).
+     - ``duplicates``; ``make layout``.

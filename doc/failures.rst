@@ -411,6 +411,11 @@ pulls down through a small switch over a limiter with its gate on VDD. The lowes
 by the NOR that follows it) and -0.15 V (ss). A hold on the NOR's internal node was tried and
 dropped, since its swing coupled ``read_b`` to -0.37 V.
 
+With the folded OTA and the later ``ctrl`` changes in place, a run of ``modes`` at ff with every node
+saved (schematic, commit a49974f) still put ``read_b`` at -0.225 V on a SEL edge, and -0.150 V at
+ss. A 32 fF MIM capacitor on ``read_b`` holds it, and the lowest node of ``ctrl`` at ff is then
+-0.170 V, the inner node of a select NAND at the same edge.
+
 On the extracted core the row then read -39.3 mV at the slow corner and -52.1 mV at the fast
 corner (``signoff sim signoff/alamon.toml modes``), at S4 0.6 to 1 us after PD falls, where the
 schematic reads -11.2 and -13.1 mV. Restoring the old FS driver (-52.1 mV) and dropping a held
@@ -468,8 +473,13 @@ did not reach the aim (``scripts/run_bench.py benches/modes.sp``, schematic, ff 
    +69 mV, but steps between sensors rose to 28 and 32 us and the row to -24.2 and -28.5 mV.
 2. An nMOS that holds the check sink's line at VSS outside the check channel, in case its slow
    decay loaded the gate bus. Nothing moved by more than 0.5 us.
+3. The fold bias line's boost left out of the gap preset. In the gap the boost pulls that line to
+   its own level, 120 mV from the line's, and the line takes about 46 us to return within 1 mV
+   (ss, every node saved). With the boost removed, steps between sensors settled in 24.1 us
+   against 25.7 us at ss and the other steps moved by less than 0.5 us, too little for a new
+   control line from ``ctrl`` to the OTA.
 
-Neither is kept. Faster steps need a faster loop (more tail current or a smaller Miller capacitor,
+None is kept. Faster steps need a faster loop (more tail current or a smaller Miller capacitor,
 against the supply budget and the loop's margin) or a gate bus held at its old level between
 equal sensors. The sequencer gives VO 153.6 us after each SEL change at 10 MHz, and ``readout``
 reads each channel 100 us after its step, so no row depends on it.

@@ -2,6 +2,7 @@
 """The trim codes that hold every reading at each corner and crossing, as a datasheet table."""
 
 import argparse
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -41,9 +42,15 @@ def verdict(figures, code):
     return "holds"
 
 
+def case_vccd(case):
+    """VCCD of a case: the crossings' pairing, or the locked corner's own at 3.3 V."""
+    process, vdd, _, _ = case
+    return VCCD[vdd] if vdd in VCCD else CORNERS[process][3]
+
+
 def one_case(case):
     process, vdd, temp, rescap = case
-    vccd = VCCD[vdd]
+    vccd = case_vccd(case)
     print(f"trim_table: running {label(case)}", flush=True)
     figures = run(DECK, process, vdd, temp, vccd, rescap=rescap)
     verdicts = [verdict(figures, code) for code in CODES]
@@ -71,7 +78,12 @@ def main():
     for case, verdicts in results:
         out.append(f"   * - {label(case)}")
         out += [f"     - {text}" for text in verdicts]
-    out.append("")
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    run = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
+    out += ["", f"From ``benches/trim_codes.sp`` by ``scripts/run_bench.py`` on the schematic of {run}, seed 1.", ""]
     Path(args.out).write_text("\n".join(out))
     print(f"trim_table: wrote {args.out}")
     return 0

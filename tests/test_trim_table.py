@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
-from trim_table import verdict  # noqa: E402
+from trim_table import CASES, case_vccd, verdict  # noqa: E402
 
 
 def figures(**changes):
@@ -42,3 +42,11 @@ def test_a_missing_reading_fails():
     del values["error_mv_check3"]
     with pytest.raises(SystemExit, match="missing"):
         verdict(values, 3)
+
+
+def test_every_case_has_its_vccd():
+    vccds = {case[:3]: case_vccd(case) for case in CASES}
+    assert vccds[("tt", 3.3, 27.0)] == 1.8
+    assert vccds[("ss", 3.0, 0.0)] == 1.6
+    assert vccds[("ff", 3.6, 70.0)] == 1.95
+    assert len(vccds) == len(CASES)

@@ -3,8 +3,8 @@
 alamon is a total-ionizing-dose monitor macro for a radiation-tolerant point-of-load power-management
 chip on SKY130. It reads three thick-oxide pFET dose sensors and one `res_high_po` check resistor, each
 at its zero-temperature-coefficient current. A trimmed cascode mirror forces 2.5 uA into the selected
-sensor's source through a Kelvin mux, a two-stage OTA holds that source at VREF = 2.4 V by driving
-the sensor's gate, and a follower buffers the gate voltage to VO. VO therefore equals VREF - VSG, and
+sensor's source through a Kelvin mux, a two-stage OTA with a folded-cascode first stage holds that
+source at VREF = 2.4 V by driving the sensor's gate, and a follower buffers the gate voltage to VO. VO therefore equals VREF - VSG, and
 falls by 475 mV as the sensor's threshold moves with dose up to 356.7 krad. The macro draws 12.4 uA
 at 3.3 V while reading and 10.8 nA in power-down at the fast corner, and a production tester reaches
 every sensor through two protected analog test pads. Every circuit is a hand-sized SPICE netlist on
@@ -24,10 +24,11 @@ every macro bench simulates them from their extracted netlists.
 
 At wake-up the OTA and the buffer start from a preset: for 13 to 16 us after PD falls each second
 stage stays cut from its supply while a replica of its output device sets the first stage's output
-to its balanced level. A channel change opens the old channel's gate switch and parks its gate in
-one edge, lets its source down through a weak park one delay step later, and only then connects
-the new channel. The mirror's output goes to a dump while no force switch is closed, and a force
-switch closes over about 200 ns. At TEST entry the sensor clamps hold every sensor terminal at VSS
+to its balanced level. A channel change opens the old channel's force, sense and gate switches and
+parks its gate and source in one edge, presets the OTA again while no force switch is closed, and
+then connects the new channel, whose force switch closes over about 0.5 us. The mirror's output
+goes to a dump while no force switch is closed. After PD falls the sensor clamps open only once the
+first channel's switches have closed. At TEST entry the sensor clamps hold every sensor terminal at VSS
 for ten delay steps while the tester switches join the force bus to the tester's pad. A self-test
 sequencer in SystemVerilog wakes the macro and steps through its four channels, and a model in
 Python predicts VO term by term from the blocks' own characterisation.
@@ -102,13 +103,14 @@ VO of each. ngspice 45 and the SKY130 kit under `$PDK_ROOT` must be installed, a
 
 | command | what it does |
 |---|---|
-| `make typical` | the `readout` bench at tt, VO of every channel at every dose |
-| `make corner CORNER=ss VDD=3.0 TEMP=0` | the same at one corner (tt, ss, ff, sf or fs); an unknown corner stops with an error |
+| `make typical` | the `readout` bench at tt, printing VO of every channel at every dose as it is read |
+| `make corner CORNER=ss VDD=3.0 TEMP=0` | the same at one corner (tt, ss, ff, sf or fs); an unknown corner, or a supply or temperature outside the specification's ranges, stops with an error before any simulation |
 | `make mismatch` | sign-off's own 200 mismatch samples of the channel spread at tt (`SAMPLES=N` for another count) |
 | `make testmode` | the tester's force current into ATB_FORCE, ATB_SENSE against the sensed source |
 | `make sensor` | the sensor characterisation sweep and the check-resistor crossings |
 | `make crossings` | each block's shortest bench at the eight crossings of supply, temperature and passives |
-| `make model CHANNEL=1 DOSE=118.9 TEMP=70` | the model's VO, error budget and noise for one reading (`CORNER=tt`, `ss` or `ff`) |
+| `make trim-table` | the trim codes that hold every reading at each corner and crossing, into `doc/trim_codes.rst` |
+| `make model CHANNEL=1 DOSE=118.9 TEMP=70 CODE=4` | the model's VO, error budget and noise for one reading, at a dose from 0 to 356.7 krad and trim code 0 to 7 (`CORNER=` tt, ss, ff, sf or fs, characterised at that corner's supply: 3.3 V, or 3.0 V for ss and 3.6 V for ff) |
 | `make model-dose`, `make model-temp`, `make model-trim` | the model's VO against dose, temperature and trim code |
 | `make seq`, `make flow` | the sequencer's logic bench and reset test in Icarus, and its stock OpenROAD flow on sky130hd |
 | `make datasheet` | the datasheet's electrical table and curves from the last sign-off run (`CHECKOUT=DIR` for another checkout) |
@@ -139,8 +141,9 @@ which the macro's sign-off took 1254 s of benches and 201 s of planted faults.
 The Kelvin mux, the sensors and the pad pair are drawn by the Magic scripts in `layout/` and signed
 off in `signoff/alamon_core.toml` (DRC, LVS, capacitance extraction and one row on each block alone).
 `signoff/alamon.toml` simulates those three blocks from their extracted netlists, with wiring
-capacitance only. The pad pair's netlist is Magic's extraction with `rs_int=0` added to every diode,
-as in its schematic, because the kit's sub-nanohm diode resistance slowed its HBM transient sixtyfold.
+capacitance only. The pad pair's netlist is Magic's extraction with the schematic's `rs_int=111`
+(the series resistance of the kit's ESD diodes) added to every diode, because the extraction's own
+sub-nanohm diode resistance slowed its HBM transient sixtyfold.
 
 ## Documents
 
@@ -148,6 +151,7 @@ as in its schematic, because the kit's sub-nanohm diode resistance slowed its HB
 |---|---|
 | `doc/design_review.rst` | the reviews of the architecture, the macro, the model, the sequencer and the self-test, each failing case with its fix and covering bench |
 | `doc/crossings.rst` | every block's shortest bench at the crossings of the ranges |
+| `doc/trim_codes.rst` | the trim codes that hold at each corner and crossing (generated) |
 | `doc/mismatch.rst` | the channel spread over 200 of sign-off's mismatch samples |
 | `doc/model.rst` | the readout model: its equations, terms, noise, how to run it, and its records |
 | `doc/sensor.rst` | the sensor geometry, its ZTC point at each corner, the force current and R4 |
