@@ -130,8 +130,9 @@ The model bench, ``signoff sim signoff/alamon.toml model --corner tt``, characte
 blocks from sign-off's netlist of the corner (``tid_sensors``, ``kelvin_mux`` and ``pad_pair``
 extracted, the rest schematic), and in the same run simulates the whole readout with the sensors
 and the bench's dose sources. The transistor run wakes on channel 1 and steps through the four
-channels at trim code 4, 60 us on channel 1 and 50, 50 and 80 us on the others. The dose sources
-step while channel 4 is read, when every sensor is parked, so one run covers two doses (a second
+channels at trim code 4, 120 us on channel 1 after the wake-up, then 100 us on channel 1 and 80 us
+on each of the others, long enough for a channel step of up to 34 us to settle within 50 uV. The
+dose sources step while channel 4 is read, when every sensor is parked, so one run covers two doses (a second
 run covers 356.7 krad). VO is averaged over the last 6 us of each dwell, and the bench fails if VO
 still moved more than 50 uV over the 10 us before. It prints ``vo_error_mv``, the worst
 ``|VO(model) - VO(transistors)|`` over the four channels and 0, 118.9 and 356.7 krad, and

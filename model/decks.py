@@ -22,8 +22,8 @@ NOISE_SWEEP = "dec 10 0.1 1k"
 
 # readout timeline in us: wake on channel 1, then a dwell on each channel at each dose
 WAKE_US = 10
-WAKE_DWELL_US = 60
-DWELL_US = (60, 50, 50, 80)
+WAKE_DWELL_US = 120
+DWELL_US = (100, 80, 80, 80)
 WINDOW_US = 6
 MAX_STEP_US = 2
 DRIFT_US = 10
