@@ -190,8 +190,8 @@ of about 25 s.
      - 78 s
 
 The noisiest channel is the check channel at every corner, where the mirror's current noise flows
-through R4 (about 700 kohm). On the sensors the total is about 23 uVrms, 19 uVrms of it the mirror
-current through 1/gm of the sensor.
+through R4 (about 700 kohm). On the sensors the total at tt is about 42 uVrms, of which the folded
+OTA's input stage gives 35 uVrms and the mirror's current through 1/gm of the sensor 20 uVrms.
 
 The budget of the example reading, channel 1 at 118.9 krad and 70 C, from ``make model CHANNEL=1
 DOSE=118.9 TEMP=70`` at tt on the schematic characterisation:
@@ -210,17 +210,17 @@ DOSE=118.9 TEMP=70`` at tt on the schematic characterisation:
    * - force current lost to leakage (0.210 nA)
      - +0.0396
    * - OTA systematic offset
-     - +0.0001
-   * - loop finite gain (85.5 dB at 0.341 V)
-     - +0.0136
+     - +0.0924
+   * - loop finite gain (99.1 dB at 0.341 V)
+     - +0.0028
    * - check-channel gate switch drop
      - 0
    * - buffer systematic offset
      - +0.0026
    * - VO
-     - 341.1873
-   * - noise, 0.1 Hz to 1 kHz (uVrms): sensor 6.62, mirror 20.24, OTA 9.82, buffer 8.64, switch 0.11
-     - total 24.99 uVrms
+     - 341.2688
+   * - noise, 0.1 Hz to 1 kHz (uVrms): sensor 6.62, mirror 20.24, OTA 34.63, buffer 8.64, switch 0.11
+     - total 41.56 uVrms
 
 Records
 -------
@@ -238,56 +238,53 @@ VO against dose at 27 C and trim code 4 (V); channel 4 has no dose source:
      - sensors 1 to 3
      - channel 4
    * - 0
-     - 0.656266
-     - 0.711097
+     - 0.656322
+     - 0.759846
    * - 25
-     - 0.561456
-     - 0.711097
+     - 0.561509
+     - 0.759846
    * - 50
-     - 0.484624
-     - 0.711097
+     - 0.484676
+     - 0.759846
    * - 75
-     - 0.422362
-     - 0.711097
+     - 0.422412
+     - 0.759846
    * - 100
-     - 0.371907
-     - 0.711097
+     - 0.371956
+     - 0.759846
    * - 125
-     - 0.331020
-     - 0.711097
+     - 0.331067
+     - 0.759846
    * - 150
-     - 0.297887
-     - 0.711097
+     - 0.297932
+     - 0.759846
    * - 175
-     - 0.271037
-     - 0.711097
+     - 0.271081
+     - 0.759846
    * - 200
-     - 0.249278
-     - 0.711097
+     - 0.249321
+     - 0.759846
    * - 225
-     - 0.231647
-     - 0.711097
+     - 0.231688
+     - 0.759846
    * - 250
-     - 0.217359
-     - 0.711097
+     - 0.217399
+     - 0.759846
    * - 275
-     - 0.205780
-     - 0.711097
+     - 0.205819
+     - 0.759846
    * - 300
-     - 0.196397
-     - 0.711097
+     - 0.196435
+     - 0.759846
    * - 325
-     - 0.188794
-     - 0.711097
+     - 0.188831
+     - 0.759846
    * - 350
-     - 0.182633
-     - 0.711097
-   * - 375
-     - 0.177640
-     - 0.711097
-   * - 400
-     - 0.173594
-     - 0.711097
+     - 0.182669
+     - 0.759846
+   * - 356.7
+     - 0.181226
+     - 0.759846
 
 VO against temperature at trim code 4 (V), every second row of the record. The sensors sit at their ZTC current, so sensor 1 moves
 2.1 mV over the range and is flattest near 40 C, while R4 moves with its own temperature
@@ -302,45 +299,45 @@ coefficient:
      - channel 4
      - noise, sensor 1 (uVrms)
    * - 0
-     - 0.658143
-     - 0.342094
-     - 0.733189
-     - 22.08
+     - 0.658188
+     - 0.342132
+     - 0.781287
+     - 30.35
    * - 10
-     - 0.657226
-     - 0.341177
-     - 0.725357
-     - 22.51
+     - 0.657274
+     - 0.341217
+     - 0.773685
+     - 33.41
    * - 20
-     - 0.656570
-     - 0.340521
-     - 0.717113
-     - 22.93
+     - 0.656622
+     - 0.340566
+     - 0.765684
+     - 35.85
    * - 30
-     - 0.656175
-     - 0.340127
-     - 0.708457
-     - 23.35
+     - 0.656232
+     - 0.340177
+     - 0.757284
+     - 37.79
    * - 40
-     - 0.656043
-     - 0.339995
-     - 0.699391
-     - 23.77
+     - 0.656107
+     - 0.340051
+     - 0.748487
+     - 39.30
    * - 50
-     - 0.656174
-     - 0.340126
-     - 0.689917
-     - 24.18
+     - 0.656245
+     - 0.340189
+     - 0.739295
+     - 40.44
    * - 60
-     - 0.656569
-     - 0.340522
-     - 0.680042
-     - 24.60
+     - 0.656649
+     - 0.340594
+     - 0.729715
+     - 41.23
    * - 70
-     - 0.657234
-     - 0.341187
-     - 0.669780
-     - 25.00
+     - 0.657323
+     - 0.341269
+     - 0.719759
+     - 41.69
 
 VO against trim code at 27 C (V). Each code step adds 5 % of the nominal force current:
 
@@ -354,44 +351,44 @@ VO against trim code at 27 C (V). Each code step adds 5 % of the nominal force c
      - channel 4
    * - 0
      - 2.0395
-     - 0.748768
-     - 0.273681
-     - 1.048841
+     - 0.748825
+     - 0.273725
+     - 1.087859
    * - 1
      - 2.1669
-     - 0.724723
-     - 0.249637
-     - 0.964402
+     - 0.724779
+     - 0.249680
+     - 1.005853
    * - 2
      - 2.2944
-     - 0.701325
-     - 0.226243
-     - 0.879969
+     - 0.701382
+     - 0.226283
+     - 0.923853
    * - 3
      - 2.4219
-     - 0.678521
-     - 0.203441
-     - 0.795530
+     - 0.678577
+     - 0.203479
+     - 0.841846
    * - 4
      - 2.5493
-     - 0.656266
-     - 0.181190
-     - 0.711097
+     - 0.656322
+     - 0.181226
+     - 0.759846
    * - 5
      - 2.6768
-     - 0.634518
-     - 0.159448
-     - 0.626658
+     - 0.634573
+     - 0.159480
+     - 0.677839
    * - 6
      - 2.8043
-     - 0.613245
-     - 0.138183
-     - 0.542227
+     - 0.613300
+     - 0.138209
+     - 0.595839
    * - 7
      - 2.9317
-     - 0.592413
-     - 0.117364
-     - 0.457797
+     - 0.592468
+     - 0.117382
+     - 0.513838
 
 Planted fault
 -------------

@@ -9,6 +9,9 @@ import sys
 import time
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from selftest import inline  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "aged.sp"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -184,27 +187,6 @@ def compose(header, netlist):
     # the corner's .param lines come last, so they override the deck's defaults
     text = "\n".join([body, control(readout, probes), f".include {header}", f".include {netlist}", ".end"]) + "\n"
     return text, readout, probes
-
-
-def inline(path, drop):
-    """A project file with its project includes inlined and the subcircuits in drop left out."""
-    lines = []
-    skipping = False
-    for line in path.read_text().splitlines():
-        if skipping:
-            skipping = not re.match(r"(?i)\s*\.ends\b", line)
-            continue
-        subcircuit = re.match(r"(?i)\s*\.subckt\s+(\S+)", line)
-        if subcircuit and subcircuit.group(1).lower() in drop:
-            skipping = True
-            continue
-        include = re.match(r"(?i)\s*\.include\s+(\S+)", line)
-        target = include and (path.parent / include.group(1).strip("\"'")).resolve()
-        if target and target.is_file() and ROOT in target.parents:
-            lines += inline(target, drop)
-        else:
-            lines.append(line)
-    return lines
 
 
 def results(log):

@@ -172,12 +172,16 @@ def run_predict(*arguments):
                           capture_output=True, text=True)
 
 
-def test_command_stops_on_a_bad_channel_before_reading_anything(tmp_path):
-    print("running the command with channel 7")
-    result = run_predict("--channel", "7", "--dose", "0", "--temp", "27",
+@pytest.mark.parametrize("channel, dose, message", [
+    ("7", "0", "CHANNEL must be 1, 2, 3 or 4"),
+    ("1", "400", "characterised range of 0 to 356.7 krad"),
+])
+def test_command_stops_on_a_bad_argument_before_reading_anything(tmp_path, channel, dose, message):
+    print(f"running the command with channel {channel} at {dose} krad")
+    result = run_predict("--channel", channel, "--dose", dose, "--temp", "27",
                          "--characterisation", str(tmp_path / "absent.json"))
     assert result.returncode != 0
-    assert "CHANNEL must be 1, 2, 3 or 4" in result.stderr
+    assert message in result.stderr
 
 
 def test_command_prints_the_budget_from_a_file(tmp_path):
@@ -207,14 +211,6 @@ def test_command_takes_the_trim_code(tmp_path):
                          "--characterisation", str(path))
     assert result.returncode != 0
     assert "trim code must be 0 to 7" in result.stderr
-
-
-def test_command_refuses_a_dose_past_the_characterised_range(tmp_path):
-    print("running the command at 400 krad")
-    result = run_predict("--channel", "1", "--dose", "400", "--temp", "27",
-                         "--characterisation", str(tmp_path / "absent.json"))
-    assert result.returncode != 0
-    assert "characterised range of 0 to 356.7 krad" in result.stderr
 
 
 @pytest.mark.parametrize("content, message", [

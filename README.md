@@ -84,8 +84,8 @@ the mux layout (`tests/faults/park_drain.patch`, LVS of `kelvin_mux`). The only 
 stretch row `raw_offset`, which gates nothing. What is still open stands in `signoff/pending`.
 
 The model answers the example of the specification as follows (`make model CHANNEL=1 DOSE=118.9
-TEMP=70`, characterised from the schematics at tt): VO = 0.341187 V, the sensor's VSG at the force
-current -1742.81 mV, the dose shift -316.06 mV, and errors summing to +0.056 mV, with 24.99 uVrms of
+TEMP=70`, characterised from the schematics at tt): VO = 0.341269 V, the sensor's VSG at the force
+current -1742.81 mV, the dose shift -316.06 mV, and errors summing to +0.137 mV, with 41.56 uVrms of
 noise from 0.1 Hz to 1 kHz. `doc/model.rst` has the whole budget and the long records.
 
 ## Set-up
