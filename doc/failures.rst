@@ -483,3 +483,18 @@ None is kept. Faster steps need a faster loop (more tail current or a smaller Mi
 against the supply budget and the loop's margin) or a gate bus held at its old level between
 equal sensors. The sequencer gives VO 153.6 us after each SEL change at 10 MHz, and ``readout``
 reads each channel 100 us after its step, so no row depends on it.
+
+Open: CI longer than 30 minutes
+-------------------------------
+
+The first ``.ci/run`` of the hardened readout (clean clone of commit 86de3b5, 8 cores) took 2078 s
+against 1443 s for the macro before it, with the sign-off's benches at 1729 s and its planted
+faults at 300 s. Sign-off starts the benches in the order of the rows, so ``stability`` and
+``wakeup`` start only after the 30 mismatch samples, about 7 minutes in, and ``stability`` then
+ran 963 to 1169 s a corner and ``wakeup`` 580 to 619 s under the load of the other runs. Alone on
+an idle machine, ``stability`` at tt took 843 s (``signoff sim``). The folded OTA's larger
+netlist lengthens every run, and the ``aged`` bench (157 to 205 s a corner) and the longer dwells
+of the model bench are new. Each ``stability`` case takes its operating point from a 60 us
+transient, because Newton finds no read state of ``ctrl``. A 30 us transient with a 1 us step
+saved only 9 % (772 s at tt) and left the sense bus 18 to 23 mV off VREF, so the bench refused
+the operating points, and a 24 us transient with a 2 us step was no faster. Neither is kept.

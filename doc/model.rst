@@ -393,12 +393,14 @@ VO against trim code at 27 C (V). Each code step adds 5 % of the nominal force c
 Planted fault
 -------------
 
-``tests/faults/source_park_slip.patch`` drives each channel's source park from the select line
-after its first inverter in ``ctrl``, so the weak park is on while its own channel is read. Each
-block's characterisation drives the parks as read mode should, so the model does not see it, and
-the dose rows do not either, because the dose shift of a sensor does not depend on its current. The
-transistor readout does. The model bench with the patch applied gave ``vo_error_mv`` = 795.02 at tt
-(VO 237 mV high on the sensors and 795 mV high on the check channel), against 2 mV.
+``tests/faults/source_park_slip.patch`` drives each channel's source park from FSB itself instead
+of its inverse in ``ctrl``, so the weak park is on while its own channel is read. Each block's
+characterisation drives the parks as read mode should, so the model does not see it, and the dose
+rows do not either, because the dose shift of a sensor does not depend on its current. The
+transistor readout does. The model bench with the patch applied (``signoff sim signoff/alamon.toml
+model --corner tt`` on a patched copy of commit 86de3b5) read VO 237 mV high on the sensors and
+772 mV high on the check channel, whose VO still moved 390 uV over the last 10 us of its dwell. The
+bench therefore stops with no figure, and the row ``model_agreement`` fails.
 
 Limits of the model
 -------------------
