@@ -164,6 +164,12 @@ and attempt 1 showed what that load does to the wake-up and the overshoot. The o
 all four channels, so the tester's per-channel calibration removes them (``doc/tester.rst``). The
 row stays unmet in ``signoff/pending`` with its figure.
 
+The folded first stage, which the aged readout needs, raised the figure to 4.61 mV over the same 30
+samples (``.ci/run`` of commit 77e9da4, extracted core). Its fold sources (W = 4, L = 16, two in
+series a side) and fold mirror carry the tail current of the input pair, so their current mismatch
+reaches the input divided by the pair's transconductance, which the long stacked pair keeps low.
+No sizing of the folded stage has been tried against this row yet.
+
 Benches: a netlist parsed for every case
 ----------------------------------------
 

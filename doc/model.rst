@@ -134,7 +134,8 @@ channels at trim code 4, 120 us on channel 1 after the wake-up, then 100 us on c
 on each of the others, long enough for a channel step of up to 34 us to settle within 50 uV. The
 dose sources step while channel 4 is read, when every sensor is parked, so one run covers two doses (a second
 run covers 356.7 krad). VO is averaged over the last 6 us of each dwell, and the bench fails if VO
-still moved more than 50 uV over the 10 us before. It prints ``vo_error_mv``, the worst
+still moved more than 50 uV over the 10 us before, unless that drift is under 1 % of the worst
+difference, which it then cannot change. It prints ``vo_error_mv``, the worst
 ``|VO(model) - VO(transistors)|`` over the four channels and 0, 118.9 and 356.7 krad, and
 ``noise_uvrms``, the noisiest channel at 0 krad. It fails when a simulation fails or a figure is
 missing or not a finite number. At most two ngspice runs go at once, one thread each.
@@ -399,8 +400,9 @@ characterisation drives the parks as read mode should, so the model does not see
 rows do not either, because the dose shift of a sensor does not depend on its current. The
 transistor readout does. The model bench with the patch applied (``signoff sim signoff/alamon.toml
 model --corner tt`` on a patched copy of commit 86de3b5) read VO 237 mV high on the sensors and
-772 mV high on the check channel, whose VO still moved 390 uV over the last 10 us of its dwell. The
-bench therefore stops with no figure, and the row ``model_agreement`` fails.
+772 mV high on the check channel, whose VO still moved 390 uV over the last 10 us of its dwell.
+That drift is 0.05 % of the difference, so the bench prints ``vo_error_mv`` and the row
+``model_agreement`` fails.
 
 Limits of the model
 -------------------

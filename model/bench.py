@@ -12,6 +12,7 @@ from .equations import CHANNELS, ModelRangeError, Readout
 
 DOSES = (0.0, 118.9, 356.7)
 SETTLE_LIMIT_UV = 50.0
+SETTLE_SHARE = 0.01
 
 
 def environment(name):
@@ -23,6 +24,11 @@ def environment(name):
 
 def dose_tag(dose):
     return f"{dose}".replace(".", "p")
+
+
+def settled(worst_error_mv, worst_drift_uv):
+    """Whether the readings are final enough to judge: VO settled, or its drift too small to move the worst difference."""
+    return worst_drift_uv <= SETTLE_LIMIT_UV or worst_drift_uv <= SETTLE_SHARE * 1e3 * abs(worst_error_mv)
 
 
 def readout_job(folder, name, vdd, vccd, doses):
@@ -105,10 +111,13 @@ def main():
     except ValueError as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
-    if worst_drift > SETTLE_LIMIT_UV:
+    if not settled(worst_error, worst_drift):
         print(f"model bench: VO still moved {worst_drift:.1f} uV over the last 10 us of a dwell, "
               f"more than {SETTLE_LIMIT_UV:g} uV, so the transistor readout had not settled", file=sys.stderr)
         return 1
+    if worst_drift > SETTLE_LIMIT_UV:
+        print(f"model bench: VO still moved {worst_drift:.1f} uV, under {100 * SETTLE_SHARE:g} % of the worst "
+              f"difference of {worst_error:.1f} mV, so that difference stands", flush=True)
 
     # noise of every channel at 0 krad
     print("channel  noise uVrms  largest term")

@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import characterisation  # noqa: E402
-from model.bench import worst_magnitude  # noqa: E402
+from model.bench import settled, worst_magnitude  # noqa: E402
 from model.predict import report  # noqa: E402
 from model.equations import (BOLTZMANN, KELVIN, ModelInputError, Readout, check_inputs,  # noqa: E402
                              dose_shift)
@@ -312,3 +312,15 @@ def test_a_reading_outside_the_output_range_is_flagged(buffer_offset, warned):
     else:
         assert 0.05 <= prediction.vo <= 1.6
         assert warnings == []
+
+
+@pytest.mark.parametrize("error_mv, drift_uv, expected", [
+    (0.05, 40.0, True),
+    (0.05, 390.0, False),
+    (10.0, 390.0, False),
+    (772.2, 390.0, True),
+    (-772.2, 390.0, True),
+])
+def test_a_reading_is_judged_only_once_its_drift_cannot_matter(error_mv, drift_uv, expected):
+    print(f"judging a {error_mv} mV difference with {drift_uv} uV of drift")
+    assert settled(error_mv, drift_uv) is expected
