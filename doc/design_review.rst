@@ -467,8 +467,11 @@ a49974f unless the row names another. The final figures of every row are in the 
        (707 to 798 s a corner) and ``wakeup`` (609 to 650 s a corner).
      - minor
      - ``stability`` reads each operating point from the AC run that needs it and starts one
-       optran, and ``wakeup`` starts from the power-down operating point with a shorter tail.
-     - CI_FIGURE
+       optran, and ``wakeup`` starts from the power-down operating point with a shorter tail. The
+       folded OTA, the ``aged`` bench and the model bench's longer dwells added more than that
+       saved, so the aim is missed and stands in ``signoff/pending`` (row ``ci-time``).
+     - ``.ci/run`` on a clean clone of commit 732a0cc: 1870 s on an idle 8-core machine, 1557 s of
+       it the macro's benches; ``stability`` 843 s alone at tt.
    * - 54
      - The three layout scripts repeated their painting procedures, and the sensor wells'
        capacitance was not checked on the extracted sensors.

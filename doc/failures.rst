@@ -504,3 +504,5 @@ of the model bench are new. Each ``stability`` case takes its operating point fr
 transient, because Newton finds no read state of ``ctrl``. A 30 us transient with a 1 us step
 saved only 9 % (772 s at tt) and left the sense bus 18 to 23 mV off VREF, so the bench refused
 the operating points, and a 24 us transient with a 2 us step was no faster. Neither is kept.
+The ``.ci/run`` of commit 732a0cc, on an idle machine, took 1870 s, 1557 s of it the macro's
+benches and 272 s its planted faults.

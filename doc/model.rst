@@ -162,33 +162,28 @@ A swapped sign in the leakage, OTA error or gate drop measure fails these tests.
 The model bench's results
 -------------------------
 
-These are from ``signoff sim signoff/alamon.toml model --corner C`` on this tree (drawn blocks
-extracted, mirror, OTA, buffer and ``ctrl`` schematic). The wall time includes sign-off's own set-up
-of about 25 s.
+These are from the ``.ci/run`` of commit 732a0cc (``signoff run``, drawn blocks extracted, mirror,
+OTA, buffer and ``ctrl`` schematic). The time is the bench's own, under the load of the other runs.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - vo_error_mv (limit 2, tt)
-     - worst point
      - noise_uvrms (stretch, limit 100)
-     - wall time
+     - bench time
    * - tt
-     - 0.0377
-     - sensor 1, 118.9 krad
-     - 73.74
-     - 120 s
+     - 0.0242
+     - 77.34
+     - 144 s
    * - slow
-     - 0.0325
-     - sensor 1, 118.9 krad
-     - 81.72
-     - 90 s
+     - 0.0230
+     - 83.31
+     - 150 s
    * - fast
-     - 0.0455
-     - sensor 1, 118.9 krad
-     - 64.88
-     - 78 s
+     - 0.0275
+     - 71.78
+     - 156 s
 
 The noisiest channel is the check channel at every corner, where the mirror's current noise flows
 through R4 (about 700 kohm). On the sensors the total at tt is about 42 uVrms, of which the folded

@@ -77,7 +77,10 @@ gate is parked at VSS, and its source is joined to ATB_FORCE and, on a separate 
 
 The times are from the channel step to the last moment ATB_SENSE is more than 1 mV from the
 reading that ends the channel's window. The ATB_SENSE error is the difference between the pad and
-the sensor's own source, which sign-off holds within 1 mV at every corner.
+the sensor's own source, which sign-off holds within 1 mV at every corner. The table is from runs
+made before R4's strips were shortened to 106.8 um. The ``.ci/run`` of commit 732a0cc reads R4 at
+1.630 V at the slow corner, its slowest reading settles in 532.5 us at most over the locked corners,
+inside the 600 us wait, and its worst ATB_SENSE error is 0.336 mV (slow).
 
 Screen a die against these limits:
 

@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 from model.characterisation import load  # noqa: E402
+from model.equations import DOSE_RANGE  # noqa: E402
 from model.equations import Readout  # noqa: E402
 from run_bench import run  # noqa: E402
 
@@ -52,7 +53,7 @@ def save(figure, name):
 
 
 def vo_against_dose(readout, checkout):
-    doses = np.linspace(0, 400, 81)
+    doses = np.linspace(*DOSE_RANGE, 73)
     model = [readout.predict(1, dose, 27).vo for dose in doses]
     log = checkout / "build" / "signoff" / "alamon" / "spec" / "readout" / "tt" / "run.log"
     tags = {0: "0krad", 118.9: "118krad", 356.7: "356krad"}

@@ -6,7 +6,7 @@ at its zero-temperature-coefficient current. A trimmed cascode mirror forces 2.5
 sensor's source through a Kelvin mux, a two-stage OTA with a folded-cascode first stage holds that
 source at VREF = 2.4 V by driving the sensor's gate, and a follower buffers the gate voltage to VO. VO therefore equals VREF - VSG, and
 falls by 475 mV as the sensor's threshold moves with dose up to 356.7 krad. The macro draws 12.4 uA
-at 3.3 V while reading and 10.8 nA in power-down at the fast corner, and a production tester reaches
+at 3.3 V while reading and 11.0 nA in power-down at the fast corner, and a production tester reaches
 every sensor through two protected analog test pads. Every circuit is a hand-sized SPICE netlist on
 the kit's g5v0d10v5 devices. The Kelvin mux, the sensors and the pad pair are drawn in Magic, and
 every macro bench simulates them from their extracted netlists.
@@ -41,7 +41,7 @@ Python predicts VO term by term from the blocks' own characterisation.
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit b82486b on a clean clone (reports
+Every figure below is from the `.ci/run` of commit 732a0cc on a clean clone (reports
 `build/signoff/alamon/report.json` and `build/signoff/alamon_core/report.json`). In `alamon` the
 three drawn blocks are extracted (capacitance only) and the mirror, OTA, buffer and `ctrl` are
 schematics. Where a row runs at three corners, the worst corner is named. The last lines of the two runs
@@ -49,32 +49,33 @@ were SIGNOFF PASS and SIGNOFF PASS.
 
 | row | figure | limit | result | worst corner | netlist |
 |---|---|---|---|---|---|
-| function_typical | `readout.dose_error_mv` | at most 2 mV | 0.08117 mV | tt | extracted core |
-| function_corners | `readout.dose_error_mv` | at most 2 mV | 0.2067 mV | slow | extracted core |
-| sense_error | `sense.error_mv` | at most 2 mV | 0.1859 mV | slow | extracted core |
-| atb_error | `testmode.atb_error_mv` | at most 1 mV | 0.3197 mV | slow | extracted core |
-| channel_spread | `mismatch.spread_mv` | 1 sigma at most 3 mV | 2.45 mV over 30 samples | tt | extracted core |
-| wakeup | `wakeup.settle_us` | at most 100 us | 41.56 us | slow | extracted core |
-| loop_phase_margin | `stability.loop_pm_deg` | at least 50 deg | 63.39 deg | tt | extracted core |
-| buffer_phase_margin | `stability.buffer_pm_deg` | at least 50 deg | 53.12 deg | fast | extracted core |
-| active_current | `supply.active_ua` | at most 16 uA | 12.39 uA | tt | extracted core |
-| pd_current | `supply.pd_na` | at most 100 nA | 10.87 nA | fast | extracted core |
-| model_agreement | `model.vo_error_mv` | at most 2 mV | 0.0367 mV | tt | model against the extracted core |
-| noise (stretch) | `model.noise_uvrms` | at most 100 uVrms | 81.72 uVrms | slow | model |
-| esd_hbm (stretch) | `hbm.internal_peak_v` | at most 5.5 V | 4.873 V | slow | extracted pad pair |
-| sequencer_bench | `seq_bench.failures` | 0 | 0 | one run | RTL in Icarus |
-| sequencer_reset | `seq_reset.unknown_outputs` | 0 | 0 | one run | RTL in Icarus |
-| sequencer_route | `seq_flow.violations` | 0 | 0 | one run | routed layout |
-| sequencer_setup | `seq_flow.setup_slack_ns` | at least 0 ns | 76.94 ns | ss, 1.60 V | routed layout |
-| sequencer_hold | `seq_flow.hold_slack_ns` | at least 0 ns | 0.1091 ns | ff, 1.95 V | routed layout |
-| selftest_agreement (project) | `selftest.error_mv` | at most 1 mV | 0.0023 mV | tt | sequencer RTL on the extracted core |
-| wakeup_crossings (project) | `wakeup_cross.settle_us` | at most 100 us | 83.27 us | slow temp=70 vdd=3.6 | extracted core |
-| mode_changes (project) | `modes.lowest_mv` | at least -50 mV | -48.92 mV | fast | extracted core |
-| supply_sequencing (project) | `sequencing.peak_mv` | at most 50 mV | 11.17 mV | slow | extracted core |
-| raw_offset (project, stretch) | `offset.error_mv` | 1 sigma at most 1 mV | **2.144 mV, missed** | tt | extracted core |
-| sensor_vsg (core) | `core_sensor.vsg_v` | at most 1.85 V | 1.801 V | slow | extracted |
-| sense_resistance (core) | `core_mux.sense_ohm` | at most 1500 ohm | 1231 ohm | slow | extracted |
-| pad_hbm_peak (core) | `core_pads.internal_peak_v` | at most 5.5 V | 4.88 V | slow | extracted |
+| function_typical | `readout.dose_error_mv` | at most 2 mV | 0.046866 mV | tt | extracted core |
+| function_corners | `readout.dose_error_mv` | at most 2 mV | 0.084516 mV | slow | extracted core |
+| sense_error | `sense.error_mv` | at most 2 mV | 0.12336 mV | fast | extracted core |
+| atb_error | `testmode.atb_error_mv` | at most 1 mV | 0.33581 mV | slow | extracted core |
+| channel_spread | `mismatch.spread_mv` | at most 3 mV | 2.446 mV | tt, sigma of 30 samples | extracted core |
+| wakeup | `wakeup.settle_us` | at most 100 us | 50.403 us | slow | extracted core |
+| loop_phase_margin | `stability.loop_pm_deg` | at least 50 deg | 77.339 deg | fast | extracted core |
+| buffer_phase_margin | `stability.buffer_pm_deg` | at least 50 deg | 68.242 deg | fast | extracted core |
+| active_current | `supply.active_ua` | at most 16 uA | 12.405 uA | tt | extracted core |
+| pd_current | `supply.pd_na` | at most 100 nA | 11.045 nA | fast | extracted core |
+| model_agreement | `model.vo_error_mv` | at most 2 mV | 0.0242 mV | tt | model against the extracted core |
+| noise (stretch) | `model.noise_uvrms` | at most 100 uVrms | 83.314 uVrms | slow | model |
+| esd_hbm (stretch) | `hbm.internal_peak_v` | at most 5.5 V | 4.8941 V | slow | extracted pad pair |
+| sequencer_bench | `seq_bench.failures` | at most 0 | 0 | one run | RTL in Icarus |
+| sequencer_reset | `seq_reset.unknown_outputs` | at most 0 | 0 | one run | RTL in Icarus |
+| sequencer_route | `seq_flow.violations` | at most 0 | 0 | one run | routed layout |
+| sequencer_setup | `seq_flow.setup_slack_ns` | at least 0 ns | 76.938 ns | one run | routed layout |
+| sequencer_hold | `seq_flow.hold_slack_ns` | at least 0 ns | 0.1091 ns | one run | routed layout |
+| selftest_agreement (project) | `selftest.error_mv` | at most 1 mV | 0.0034 mV | slow | sequencer RTL on the extracted core |
+| wakeup_crossings (project) | `wakeup_cross.settle_us` | at most 100 us | 52.768 us | slow temp=70 vdd=3.6 | extracted core |
+| aged_sense_error (project) | `aged.error_mv` | at most 2 mV | 0.11483 mV | fast | extracted core |
+| mode_changes (project) | `modes.lowest_mv` | at least -50 mV | -16.57 mV | fast | extracted core |
+| supply_sequencing (project) | `sequencing.peak_mv` | at most 50 mV | 10.548 mV | tt | extracted core |
+| raw_offset (project, stretch) | `offset.error_mv` | at most 1 mV | **4.6061 mV, missed** | tt, sigma of 30 samples | extracted core |
+| sensor_vsg (core) | `core_sensor.vsg_v` | at most 1.85 V | 1.8012 V | slow | extracted |
+| sense_resistance (core) | `core_mux.sense_ohm` | at most 1500 ohm | 1230.5 ohm | slow | extracted |
+| pad_hbm_peak (core) | `core_pads.internal_peak_v` | at most 5.5 V | 4.9076 V | slow | extracted |
 
 The drawn core has zero DRC errors and an LVS match on all three blocks. The four planted faults
 are caught: the Kelvin slip (`tests/faults/kelvin_slip.patch`, `sense_error`), a source park left
@@ -135,8 +136,11 @@ the open design items, which are the project's own and which sign-off does not j
 CI (`.ci/run`) installs the Python packages, draws the core (`make layout`), then runs `signoff run
 signoff/alamon.toml` while the sensor characterisation (`make sensor`), the tests (`make test`) and
 `signoff run signoff/alamon_core.toml` run beside it, and prints `signoff/pending` and its own time.
-On a clean clone of commit b82486b on this 8-core machine the whole of `.ci/run` took 1489 s (24.8 minutes), of
-which the macro's sign-off took 1254 s of benches and 201 s of planted faults.
+On a clean clone of commit 732a0cc on this 8-core machine the whole of `.ci/run` took 1870 s (31.2
+minutes), of which the macro's sign-off took 1557 s of benches and 272 s of planted faults, against
+1443 s on an idle machine for the macro before the folded OTA. The 30 minutes that CI aims at are
+missed by 70 s: `stability` alone takes about 14 minutes a corner and starts only after the
+mismatch samples (`signoff/pending`, row `ci-time`).
 
 The Kelvin mux, the sensors and the pad pair are drawn by the Magic scripts in `layout/` and signed
 off in `signoff/alamon_core.toml` (DRC, LVS, capacitance extraction and one row on each block alone).
