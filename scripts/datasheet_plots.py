@@ -16,8 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 from model.characterisation import load  # noqa: E402
-from model.equations import DOSE_RANGE  # noqa: E402
-from model.equations import Readout  # noqa: E402
+from model.equations import DOSE_RANGE, Readout  # noqa: E402
 from run_bench import run  # noqa: E402
 
 IMAGES = ROOT / "doc" / "img"

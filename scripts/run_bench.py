@@ -25,6 +25,15 @@ RANGES = {"vdd": (3.0, 3.6, "V"), "temp": (0.0, 70.0, "C"), "vccd": (1.6, 1.95, 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
+def commit_label(checkout):
+    """The checkout's commit, marked when tracked files differ from it."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=checkout, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=checkout,
+                           capture_output=True, text=True).stdout.strip()
+    return f"commit {commit}" + (" with uncommitted changes" if dirty else "")
+
+
 def kit_models():
     """The kit's combined model folder, under $PDK_ROOT."""
     if not os.environ.get("PDK_ROOT"):

@@ -2,14 +2,13 @@
 """The trim codes that hold every reading at each corner and crossing, as a datasheet table."""
 
 import argparse
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from crossings import CROSSINGS, VCCD  # noqa: E402
-from run_bench import CORNERS, ROOT, run  # noqa: E402
+from run_bench import CORNERS, ROOT, commit_label, run  # noqa: E402
 
 DECK = ROOT / "benches" / "trim_codes.sp"
 CODES = range(8)
@@ -78,12 +77,8 @@ def main():
     for case, verdicts in results:
         out.append(f"   * - {label(case)}")
         out += [f"     - {text}" for text in verdicts]
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    run = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
-    out += ["", f"From ``benches/trim_codes.sp`` by ``scripts/run_bench.py`` on the schematic of {run}, seed 1.", ""]
+    out += ["", f"From ``benches/trim_codes.sp`` by ``scripts/run_bench.py`` on the schematic of {commit_label(ROOT)}, "
+            "seed 1.", ""]
     Path(args.out).write_text("\n".join(out))
     print(f"trim_table: wrote {args.out}")
     return 0
