@@ -506,3 +506,17 @@ saved only 9 % (772 s at tt) and left the sense bus 18 to 23 mV off VREF, so the
 the operating points, and a 24 us transient with a 2 us step was no faster. Neither is kept.
 The ``.ci/run`` of commit 732a0cc, on an idle machine, took 1870 s, 1557 s of it the macro's
 benches and 272 s its planted faults.
+
+Benches behind the folded OTA
+-----------------------------
+
+Three benches broke on the merged design before its first CI run. The model bench at slow refused
+its transistor readout because VO still moved 1316 uV over the last 10 us of the 60 us wake dwell
+and 120 to 190 uV on the 50 us dwells (``signoff sim signoff/alamon.toml model --corner slow``),
+since the wake-up now takes 50 us and a channel step up to 34 us. Its dwells are now 120 us after
+the wake-up, 100 us on channel 1 and 80 us on the others, and it reads 0.023 mV there. The planted
+source-park slip no longer applied to the rewritten channel timing of ``ctrl`` and was written
+again against FSB. With it applied, the check channel's VO still drifted 390 uV, so the model bench
+gave no figure and sign-off did not count the fault as caught. The bench now judges a reading whose
+drift is under 1 % of its difference, and the fault reads 772 mV. ``scripts/trim_table.py`` looked
+up VCCD by supply alone and stopped at the 3.3 V corner, and now takes the locked corner's own.
