@@ -10,7 +10,7 @@ CODE ?= 4
 
 corner_args = --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
 
-.PHONY: typical corner mismatch testmode sensor crossings trim-table seq flow test signoff layout extract plot clean
+.PHONY: typical corner mismatch testmode sensor crossings trim-table seq flow test signoff signoff-sram layout extract plot clean
 .PHONY: model model-dose model-temp model-trim datasheet
 
 typical:
@@ -48,6 +48,9 @@ test:
 
 signoff:
 	signoff run signoff/alamon.toml
+
+signoff-sram:
+	signoff run signoff/alamon_sram.toml
 
 # draw the core
 # Magic waits for a prompt after a failed script, so its input is /dev/null. The pad pair is

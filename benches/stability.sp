@@ -1,5 +1,5 @@
 * alamon loop stability
-.param vdd=3.3 vccd=1.8 dose=0 sel1=0 sel0=0 trim2=1 trim1=0 trim0=0 vinj=1 iinj=0 buffer_vinj=0 buffer_iinj=0
+.param vdd=3.3 vccd=1.8 dose=0 vinj=1 iinj=0 buffer_vinj=0 buffer_iinj=0
 .include irradiated_sensors.spice
 .include ../cells/readout.spice
 
@@ -8,20 +8,76 @@ vdd vdd 0 {vdd}
 vccd vccd 0 {vccd}
 .include bench_sources.spice
 
-* static logic inputs
-v_sel1 sel1_source 0 {sel1*vccd}
-v_sel0 sel0_source 0 {sel0*vccd}
+* logic inputs, which reach nothing here
+v_sel1 sel1_source 0 0
+v_sel0 sel0_source 0 0
 v_pd pd_source 0 0
 v_test test_source 0 0
-v_trim2 trim2_source 0 {trim2*vccd}
-v_trim1 trim1_source 0 {trim1*vccd}
-v_trim0 trim0_source 0 {trim0*vccd}
+v_trim2 trim2_source 0 0
+v_trim1 trim1_source 0 0
+v_trim0 trim0_source 0 0
+
+* ctrl's outputs at their read-mode levels
+* Newton finds no read state of ctrl's latches and timers, and the loop's small-signal behaviour
+* does not involve the logic, so each output is tied through 1 kohm to its read-mode level for the
+* selected channel and trim code, and each case alters those levels. Channel 1 and code 4 here.
+v_on1 on1 0 {vdd}
+v_off1 off1 0 0
+v_on2 on2 0 0
+v_off2 off2 0 {vdd}
+v_on3 on3 0 0
+v_off3 off3 0 {vdd}
+v_on4 on4 0 0
+v_off4 off4 0 {vdd}
+v_t2 t2_level 0 {vdd}
+v_t2b t2b_level 0 0
+v_t1 t1_level 0 0
+v_t1b t1b_level 0 {vdd}
+v_t0 t0_level 0 0
+v_t0b t0b_level 0 {vdd}
+r_en vdd en 1k
+r_enb 0 enb 1k
+r_chk on4 chk 1k
+r_chkb off4 chkb 1k
+r_tt 0 tt 1k
+r_ttb vdd ttb 1k
+r_fs1 on1 fs1 1k
+r_fsb1 off1 fsb1 1k
+r_gon1 on1 gon1 1k
+r_gonb1 off1 gonb1 1k
+r_zg1 off1 zg1 1k
+r_zs1 off1 zs1 1k
+r_fs2 on2 fs2 1k
+r_fsb2 off2 fsb2 1k
+r_gon2 on2 gon2 1k
+r_gonb2 off2 gonb2 1k
+r_zg2 off2 zg2 1k
+r_zs2 off2 zs2 1k
+r_fs3 on3 fs3 1k
+r_fsb3 off3 fsb3 1k
+r_gon3 on3 gon3 1k
+r_gonb3 off3 gonb3 1k
+r_zg3 off3 zg3 1k
+r_zs3 off3 zs3 1k
+r_fs4 on4 fs4 1k
+r_fsb4 off4 fsb4 1k
+r_gon4 on4 gon4 1k
+r_gonb4 off4 gonb4 1k
+r_zg4 off4 zg4 1k
+r_zs4 off4 zs4 1k
+r_t2 t2_level t2 1k
+r_t2b t2b_level t2b 1k
+r_t1 t1_level t1 1k
+r_t1b t1b_level t1b 1k
+r_t0 t0_level t0 1k
+r_t0b t0b_level t0b 1k
+r_fon vdd fon 1k
+r_fonb 0 fonb 1k
+r_pre 0 pre 1k
+r_preb vdd preb 1k
+r_park 0 park 1k
 
 * the readout's blocks, with the loop opened at the OTA output
-xctrl vdd vccd 0 sel1 sel0 pd test trim2 trim1 trim0 en enb chk chkb tt ttb
-+ fs1 fsb1 gon1 gonb1 zg1 zs1 fs2 fsb2 gon2 gonb2 zg2 zs2
-+ fs3 fsb3 gon3 gonb3 zg3 zs3 fs4 fsb4 gon4 gonb4 zg4 zs4
-+ t2 t2b t1 t1b t0 t0b fon fonb pre preb ibp park ctrl
 xmirror vdd 0 iref force isk ibn ibp en enb chk chkb t2 t2b t1 t1b t0 t0b fon fonb mirror
 xota vdd 0 vref sense ota_out ibn isk en enb pre preb ota
 xmux force sense gate s1 s1 g1 s2 s2 g2 s3 s3 g3 s4 s4 g4 force_int sense_int
@@ -42,16 +98,13 @@ iprobe 0 gate dc 0 ac {iinj}
 vprobe_buffer feedback vo dc 0 ac {buffer_vinj}
 iprobe_buffer 0 feedback dc 0 ac {buffer_iinj}
 
-.csparam vccd_level={vccd}
+.csparam vdd_level={vdd}
 .control
 set num_threads=1
 
-* Newton finds no read state of ctrl's latches and timer with the extracted core, so each
-* operating point is the end of a 60 us transient from power-up, after PRE has timed out and the
-* loop has settled within a few mV. Each ac keeps its operating point as a plot, which the
-* held-loop check reads, so no case runs a separate op.
+* Each ac keeps its operating point as a plot, which the held-loop check reads, so no case runs a
+* separate op.
 option keepopinfo
-optran 0 0 0 500n 60u 0
 let margins = 0*vector(24)
 let buffer_margins = 0*vector(3)
 set case = 0
@@ -62,32 +115,32 @@ foreach krad 0 356.7
       alter @v.xsensors.vdose1[dc] = $&shift
       alter @v.xsensors.vdose2[dc] = $&shift
       alter @v.xsensors.vdose3[dc] = $&shift
-      alter v_trim2 dc = 0
-      alter v_trim1 dc = 0
-      alter v_trim0 dc = 0
-      if $code = 4
-        alter v_trim2 dc = $&vccd_level
+
+      * trim code and channel levels
+      alter v_t2 dc = 0
+      alter v_t2b dc = $&vdd_level
+      alter v_t1 dc = 0
+      alter v_t1b dc = $&vdd_level
+      alter v_t0 dc = 0
+      alter v_t0b dc = $&vdd_level
+      if $code > 0
+        alter v_t2 dc = $&vdd_level
+        alter v_t2b dc = 0
       end
       if $code = 7
-        alter v_trim2 dc = $&vccd_level
-        alter v_trim1 dc = $&vccd_level
-        alter v_trim0 dc = $&vccd_level
+        alter v_t1 dc = $&vdd_level
+        alter v_t1b dc = 0
+        alter v_t0 dc = $&vdd_level
+        alter v_t0b dc = 0
       end
-      if $channel = 1
-        alter v_sel1 dc = 0
-        alter v_sel0 dc = 0
-      end
-      if $channel = 2
-        alter v_sel1 dc = 0
-        alter v_sel0 dc = $&vccd_level
-      end
-      if $channel = 3
-        alter v_sel1 dc = $&vccd_level
-        alter v_sel0 dc = 0
-      end
-      if $channel = 4
-        alter v_sel1 dc = $&vccd_level
-        alter v_sel0 dc = $&vccd_level
+      foreach line 1 2 3 4
+        if $line = $channel
+          alter v_on$line dc = $&vdd_level
+          alter v_off$line dc = 0
+        else
+          alter v_on$line dc = 0
+          alter v_off$line dc = $&vdd_level
+        end
       end
 
       * voltage injection, then check that the loop held the source
@@ -131,10 +184,13 @@ foreach krad 0 356.7
   end
 end
 
-* buffer loop on sensor 1 at both doses and on the check channel
-alter v_trim2 dc = $&vccd_level
-alter v_trim1 dc = 0
-alter v_trim0 dc = 0
+* buffer loop on sensor 1 at both doses and on the check channel, at code 4
+alter v_t2 dc = $&vdd_level
+alter v_t2b dc = 0
+alter v_t1 dc = 0
+alter v_t1b dc = $&vdd_level
+alter v_t0 dc = 0
+alter v_t0b dc = $&vdd_level
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 0
 set case = 0
@@ -143,12 +199,18 @@ foreach krad 0 356.7 0
   alter @v.xsensors.vdose1[dc] = $&shift
   alter @v.xsensors.vdose2[dc] = $&shift
   alter @v.xsensors.vdose3[dc] = $&shift
+  set channel = 1
   if $case = 2
-    alter v_sel1 dc = $&vccd_level
-    alter v_sel0 dc = $&vccd_level
-  else
-    alter v_sel1 dc = 0
-    alter v_sel0 dc = 0
+    set channel = 4
+  end
+  foreach line 1 2 3 4
+    if $line = $channel
+      alter v_on$line dc = $&vdd_level
+      alter v_off$line dc = 0
+    else
+      alter v_on$line dc = 0
+      alter v_off$line dc = $&vdd_level
+    end
   end
   alter @vprobe_buffer[acmag] = 1
   alter @iprobe_buffer[acmag] = 0

@@ -29,8 +29,8 @@ s_buffer_cold xdut.xbuffer.first_out buffer_cold cold_hold 0 cold_switch
 .model cold_switch sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
 * timestep marks
-* A mark every 4 us after PD falls keeps the settling edge resolved, while power-down is crossed
-* in long steps.
+* A mark every 4 us after PD falls keeps the settling edge resolved, while power-down, flat from
+* its operating point, is crossed in steps of up to 100 us.
 v_steps steps 0 pwl(0 0 1.009m 0 1.010m 0 1.014m 1m 1.018m 0 1.022m 1m 1.026m 0 1.030m 1m
 + 1.034m 0 1.038m 1m 1.042m 0 1.046m 1m 1.050m 0 1.054m 1m 1.058m 0 1.062m 1m 1.066m 0 1.070m 1m
 + 1.074m 0 1.078m 1m 1.082m 0 1.086m 1m 1.090m 0 1.094m 1m 1.098m 0 1.102m 1m 1.106m 0 1.110m 1m
@@ -44,8 +44,8 @@ r_steps steps 0 1meg
 .control
 set num_threads=1
 * every figure starts at a value that fails its row
-let settle = 1e3*unitvec(24)
-let source_peak = 1e3*unitvec(24)
+let settle = 1e3*unitvec(21)
+let source_peak = 1e3*unitvec(21)
 set run = 0
 * alter the sources rather than the parameters, so the netlist is parsed once
 foreach code 0 4 7
@@ -73,11 +73,18 @@ foreach code 0 4 7
     alter v_buffer_cold dc = 0
   end
   foreach krad 0 356.7
+    * skip the aged check channel
+    * The check resistor takes no dose, so its aged run would repeat the fresh one.
+    if $krad = 0
+      set channels = ( 1 2 3 4 )
+    else
+      set channels = ( 1 2 3 )
+    end
     let shift = 0.5*(1 - exp(-$krad/118.9))
     alter @v.xsensors.vdose1[dc] = $&shift
     alter @v.xsensors.vdose2[dc] = $&shift
     alter @v.xsensors.vdose3[dc] = $&shift
-    foreach channel 1 2 3 4
+    foreach channel $channels
       let sel1_level = 0
       let sel0_level = 0
       if $channel = 2
@@ -92,7 +99,7 @@ foreach code 0 4 7
       end
       alter v_sel1 dc = $&sel1_level
       alter v_sel0 dc = $&sel0_level
-      tran 10u 1.12m
+      tran 10u 1.12m 0 100u
       let index = vector(length(time))
       let t_end = time[length(time) - 1]
       if t_end < 1.1199m

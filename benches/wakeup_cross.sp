@@ -29,8 +29,8 @@ s_buffer_cold xdut.xbuffer.first_out buffer_cold cold_hold 0 cold_switch
 .model cold_switch sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
 * timestep marks
-* A mark every 4 us after PD falls keeps the settling edge resolved, while power-down is crossed
-* in long steps.
+* A mark every 4 us after PD falls keeps the settling edge resolved, while power-down, flat from
+* its operating point, is crossed in steps of up to 100 us.
 v_steps steps 0 pwl(0 0 1.009m 0 1.010m 0 1.014m 1m 1.018m 0 1.022m 1m 1.026m 0 1.030m 1m
 + 1.034m 0 1.038m 1m 1.042m 0 1.046m 1m 1.050m 0 1.054m 1m 1.058m 0 1.062m 1m 1.066m 0 1.070m 1m
 + 1.074m 0 1.078m 1m 1.082m 0 1.086m 1m 1.090m 0 1.094m 1m 1.098m 0 1.102m 1m 1.106m 0 1.110m 1m
@@ -58,7 +58,7 @@ foreach ota_rail 1 0
     alter v_ota_cold dc = 0
     alter v_buffer_cold dc = $&vdd_level
   end
-  tran 10u 1.14m
+  tran 10u 1.14m 0 100u
   let index = vector(length(time))
   let t_end = time[length(time) - 1]
   if t_end < 1.1399m

@@ -7,7 +7,7 @@
 .include pad_pair.spice
 
 .subckt readout VDD VSS VCCD VREF IREF SEL1 SEL0 PD TEST TRIM2 TRIM1 TRIM0 VO ATB_FORCE ATB_SENSE
-+ F1 K1 G1 F2 K2 G2 F3 K3 G3 F4 K4 G4
++ F1 K1 G1 F2 K2 G2 F3 K3 G3 F4 K4 G4 EN
 
 * control
 xctrl VDD VCCD VSS SEL1 SEL0 PD TEST TRIM2 TRIM1 TRIM0 en enb chk chkb tt ttb

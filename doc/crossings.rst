@@ -16,7 +16,7 @@ repeat a single case with ``scripts/run_bench.py DECK --corner ss --vdd 3.0 --te
    :header-rows: 1
 
    * - Crossing
-     - ``offset`` error (mV)
+     - offset error (mV)
      - ``testmode`` ATB error (mV)
      - ``wakeup_cross`` settle (us)
      - ``supply`` active (uA) / PD (nA)
@@ -98,8 +98,9 @@ repeat a single case with ``scripts/run_bench.py DECK --corner ss --vdd 3.0 --te
      - 79.0 / 78.1
 
 
-The ``offset`` figures carry no mismatch, so they show the systematic sense error of one channel at
-0 krad. ``wakeup_cross`` runs channel 1 at 356.7 krad and trim code 7 from both cold starts, the
+The offset figures carry no mismatch, so they show the systematic sense error of one channel at
+0 krad. They were printed by the ``offset`` bench of that commit, which has since been folded into
+``mismatch``: run without samples, ``mismatch`` prints the same error as ``offset_mv``. ``wakeup_cross`` runs channel 1 at 356.7 krad and trim code 7 from both cold starts, the
 worst case of ``wakeup``. ``stability`` gives the worst loop margin over every channel, dose and
 trim code it runs, and prints none if any of its operating points fails to hold the loop.
 

@@ -179,7 +179,7 @@ scratch run where none was kept).
      - Larger input pairs and loads: about 3.0 mV over 8 seeds. A stacked OTA load reached 1.37 mV
        but slowed the wake-up to 63 us with a 2.58 V source peak, so it was not kept. The 1 mV
        aim is not met.
-     - ``raw_offset`` (stretch) on ``offset``, 30 samples, sigma.
+     - ``raw_offset`` (stretch) on ``mismatch.offset_mv``, 30 samples, sigma.
    * - 18
      - At ff, 70 C the force current lost 1.2 to 1.6 nA to off sense and force nMOS, parks and
        tester switches.
@@ -479,3 +479,73 @@ a49974f unless the row names another. The final figures of every row are in the 
      - One sourced ``layout/draw.tcl``; the wells' 597 um2 give 78 fF at VREF at tt (68 to 88 fF over
        the corners) against 82 fF source to VSS in the extraction (``doc/sensor.rst``).
      - ``duplicates``; ``make layout``.
+
+Review of the upset channel's plan
+----------------------------------
+
+The upset channel's plan was reviewed before any of it was sized, and its first cut was built
+against these rows. Figures are from the schematic and name their run: ``signoff sim
+signoff/alamon_sram.toml BENCH --corner CORNER --schematic`` (``signoff/alamon.toml`` for
+``supply``) on the working tree of this change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 55
+     - The same stare code at VDD 3.0 and 3.6 V. With inverter 1 on VDD its threshold, and with it
+       V_OS, moves about 220 mV over the supply range, which moves Qc at a fixed code by a third.
+     - major
+     - Inverter 1 runs from the cell rail VC, which in stare comes from VREF through its own
+       regulator. VDD reaches the cells only through the read switches.
+     - ``qcrit`` prints ``vos_v`` at 3.0 and 3.6 V: the shift is 0.003 to 0.009 LSB at the five
+       corners, row ``vos_supply_shift``.
+   * - 56
+     - A dose read during a stare. At 0.35 uA a cell the array alone would take 90 uA against the
+       16 uA of the whole macro, of which the dose channel takes 12.4.
+     - blocker
+     - Inverter 1 is W 0.42 L 8 um on a 1.8 V cell rail, so its crowbar is a few nA a cell.
+     - ``supply`` with the channel staring at code 28 and every cell in the sensitive state: 13.90
+       uA at tt while a channel is read (row ``active_current``); ``stare`` prints ``stare_ua``.
+   * - 57
+     - Stare entry with the stare supply just powered: its decoupling capacitor starts at VSS and
+       shares the array's charge, V0 falls below V_OS and every sensitive cell flips. A downward
+       code step at 50 deg of margin undershoots by about 200 mV.
+     - blocker
+     - The stare supply settles into its capacitors while the read switches still hold V0 and VC
+       at VDD, and only then does SR_STARE open them. Codes move one LSB at a time. A stare left
+       requested through a PD pulse does not resume until SR_STARE falls and rises again (row 60).
+     - ``stare`` prints ``undershoot_lsb`` (row ``stare_undershoot``); ``stare_quiet`` enters at
+       code 63 and steps down to V_OS + 3 LSB of each corner with no flip at any of the five
+       corners (row ``stare_quiet``).
+   * - 58
+     - Power-down at ff, 3.6 V, 70 C: with Mn2 and the access devices at L = 0.5 um the array leaks
+       76 nA, which leaves too little of the 100 nA row for the rest.
+     - major
+     - Mn2 and the access devices have L = 1 um or more, and every logic device of the periphery
+       and stare supply has L = 1 um.
+     - ``supply`` holds the whole macro with the channel in power-down: 9.68 nA at tt (row
+       ``pd_current``, which CI runs at every corner of ``alamon``); ``stare`` prints ``off_na``
+       (1.20 nA at fast).
+   * - 59
+     - A 256-cell array at five corners was not timed against CI's budget.
+     - major for CI
+     - The array benches run in their own configuration, ``signoff/alamon_sram.toml``, beside
+       ``alamon``, and each was timed at one corner before it joined CI.
+     - Times in the README; ``.ci/run``.
+   * - 60
+     - A PD pulse in the middle of a stare with SR_STARE left high. The stare resumed as PD fell,
+       onto a stare supply whose reference and regulators had just restarted, and at tt all 256
+       cells flipped; the VC regulator's output also sat at VSS in power-down.
+     - blocker
+     - A latch in the periphery arms a stare only while SR_STARE is low with the supply on, and
+       power-down or SR_EN low disarms it. The VC regulator's output is held at VDD in power-down,
+       as the V0 regulator's is.
+     - ``upset_count`` holds SR_STARE high through its PD pulse, refuses any fall of V0 before
+       SR_STARE rises again, and counts the cells struck over Qc before and after the pulse
+       (row ``upset_count_typical``).

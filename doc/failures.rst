@@ -520,3 +520,22 @@ again against FSB. With it applied, the check channel's VO still drifted 390 uV,
 gave no figure and sign-off did not count the fault as caught. The bench now judges a reading whose
 drift is under 1 % of its difference, and the fault reads 772 mV. ``scripts/trim_table.py`` looked
 up VCCD by supply alone and stopped at the 3.3 V corner, and now takes the locked corner's own.
+
+Supply bench with the upset channel
+-----------------------------------
+
+With the upset channel beside the readout, the ``supply`` bench took 16 min 39 s at tt (``signoff
+sim signoff/alamon.toml supply --corner tt --schematic``, on a machine running six other
+simulations), against the 5 minutes a bench may take at one corner. The channel multiplies the
+cost of every timepoint, and ``tran 0.5u 1.5m`` with no step limit lets ngspice take no step longer
+than 0.5 us, so the 300 us of power-down alone cost 600 timepoints. KLU with bypass gave 7 min
+48 s, a looser Newton tolerance on top 6 min 51 s, and reltol 3e-3 5 min 5 s, all with the same
+currents to four digits. With a 5 us step limit on top, power-down costs about 200 timepoints and the
+run took 3 min 47 s with a 0.1 mV and 1 nA Newton tolerance, against 6 min 39 s with the default
+tolerances and 5 min 50 s with 0.1 mV and 0.1 nA, each under the load of other runs and each with
+the same currents within 1 %. The bench keeps the 5 us limit, KLU, bypass and the 0.1 mV and 1 nA
+tolerance, and the default reltol.
+
+The same step limit on the ``mismatch`` bench (``tran 1u 265u`` with a 5 us limit) was tried and
+dropped: 9 of its 30 samples then gave no figure, because a reading window held too few
+timepoints for its measure. The bench keeps its 1 us step, about 45 s of CPU a sample.

@@ -404,7 +404,7 @@ Limits of the model
 
 - The sense switch's drop from leakage (about 1 kohm times under 1 nA) is left out.
 - The OTA's and buffer's random offsets are not in the model. They are common to every channel
-  and are calibrated by the tester, and the ``offset`` bench covers them.
+  and are calibrated by the tester, and the ``mismatch`` bench prints them as ``offset_mv``.
 - ``make model`` characterises the schematics, so its leakage (no extracted junctions) reads a
   little lower than the model bench's: 0.040 mV against 0.053 mV at 70 C on sensor 1.
 - The transistor readout runs at trim code 4 and at the corner's own temperature only. The records

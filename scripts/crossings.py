@@ -22,7 +22,7 @@ CROSSINGS = [
     ("fs", 3.6, 0.0, "nom"),
 ]
 VCCD = {3.0: 1.6, 3.6: 1.95}
-BENCHES = ["offset", "testmode", "wakeup_cross", "supply", "modes", "sequencing", "hbm", "stability"]
+BENCHES = ["mismatch", "testmode", "wakeup_cross", "supply", "modes", "sequencing", "hbm", "stability"]
 
 
 def one_run(bench, crossing):

@@ -128,10 +128,10 @@ def noise_density():
 
 
 def sense_error_spread(checkout):
-    folders = sorted((checkout / "build" / "signoff" / "alamon" / "spec" / "offset").glob("tt_sample_*"))
+    folders = sorted((checkout / "build" / "signoff" / "alamon" / "spec" / "mismatch").glob("tt_sample_*"))
     if not folders:
-        raise SystemExit("datasheet_plots: no offset samples in the sign-off run")
-    errors = [figure_of(folder / "run.log", "error_mv") for folder in folders]
+        raise SystemExit("datasheet_plots: no mismatch samples in the sign-off run")
+    errors = [figure_of(folder / "run.log", "offset_mv") for folder in folders]
     figure, axes = plt.subplots(figsize=(5.5, 3.6))
     axes.hist(errors, bins=12)
     axes.set_xlabel("(VREF - VO) - VSG of sensor 1 (mV)")

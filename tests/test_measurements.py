@@ -13,6 +13,7 @@ from run_bench import run  # noqa: E402
 
 STANDIN = ROOT / "tests" / "cases" / "standin_readout.spice"
 SENSORS = ROOT / "tests" / "cases" / "standin_sensors.spice"
+UPSET_STANDIN = ROOT / "tests" / "cases" / "standin_upset_channel.spice"
 SHIFT_HIGH = 0.5 * (1 - math.exp(-3))
 
 
@@ -20,7 +21,7 @@ def standin_deck(tmp_path, bench, params="", fixture=None):
     """Copy a bench beside a fixture whose readout is the stand-in, with extra .param lines.
 
     The readout stand-in reads its gates from the sensor stand-in; any other fixture gets the real
-    sensors.
+    sensors. A bench that holds the upset channel gets its stand-in, which draws no current.
     """
     benches = tmp_path / "benches"
     benches.mkdir()
@@ -33,6 +34,7 @@ def standin_deck(tmp_path, bench, params="", fixture=None):
     macro = macro.replace(".include ../cells/readout.spice", fixture or f".include {STANDIN}")
     (benches / "macro_bench.spice").write_text(macro)
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    deck = deck.replace(".include ../cells/upset_channel.spice", f".include {UPSET_STANDIN}")
     deck = deck.replace("\n.end\n", f"\n{params}\n.end\n")
     (benches / f"{bench}.sp").write_text(deck)
     return benches / f"{bench}.sp"

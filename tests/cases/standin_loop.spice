@@ -1,20 +1,12 @@
 * forcing loop stand-in with a known phase margin
 * The readout's blocks, behavioural. The OTA is a transconductance into two poles behind 50 kohm,
-* the gate bus is loaded by 200 kohm, and the selected channel returns loop_k times the gate
-* swing to the sense bus, so the loop gain is A0 loop_k RL/(RL + Ro)/((1 + s/p1)(1 + s/p2)).
+* the gate bus is loaded by 200 kohm, and the selected channel, the one whose FS is high, returns
+* loop_k times the gate swing to the sense bus, so the loop gain is
+* A0 loop_k RL/(RL + Ro)/((1 + s/p1)(1 + s/p2)).
 * The buffer is a single pole behind 1 kohm into the bench's VO load and its own 1 pF input.
 * loop_open=1 cuts the sense bus from the gate.
 .param loop_k1=1 loop_k2=1 loop_k3=1 loop_k4=1 loop_open=0
 .param ota_gain=1000 ota_f1=30 ota_f2=60k buffer_gain=100 buffer_f1=1k
-
-.subckt ctrl VDD VCCD VSS SEL1 SEL0 PD TEST TRIM2 TRIM1 TRIM0 EN ENB CHK CHKB TT TTB
-+ FS1 FSB1 G1 GB1 ZG1 ZS1 FS2 FSB2 G2 GB2 ZG2 ZS2 FS3 FSB3 G3 GB3 ZG3 ZS3 FS4 FSB4 G4 GB4 ZG4 ZS4
-+ T2 T2B T1 T1B T0 T0B FON FONB PRE PREB BIAS PARK
-bfs1 FS1 VSS v = (v(SEL1) < 0.9 && v(SEL0) < 0.9) ? 1 : 0
-bfs2 FS2 VSS v = (v(SEL1) < 0.9 && v(SEL0) > 0.9) ? 1 : 0
-bfs3 FS3 VSS v = (v(SEL1) > 0.9 && v(SEL0) < 0.9) ? 1 : 0
-bfs4 FS4 VSS v = (v(SEL1) > 0.9 && v(SEL0) > 0.9) ? 1 : 0
-.ends ctrl
 
 .subckt mirror VDD VSS IREF FORCE ISK IBN IBP EN ENB CHK CHKB T2 T2B T1 T1B T0 T0B FON FONB
 rforce FORCE VSS 1meg
@@ -35,8 +27,8 @@ rout out_source OUT 50k
 + FS1 FSB1 G1ON G1ONB ZG1 ZS1 FS2 FSB2 G2ON G2ONB ZG2 ZS2 FS3 FSB3 G3ON G3ONB ZG3 ZS3
 + FS4 FSB4 G4ON G4ONB ZG4 ZS4 TT TTB VDD VSS PARK
 rgate GATE VSS 200k
-bsense SENSE VSS v = 2.4 + (loop_open ? 0 : (v(FS1)*loop_k1 + v(FS2)*loop_k2 + v(FS3)*loop_k3
-+ + v(FS4)*loop_k4)*(v(GATE) - 0.65))
+bsense SENSE VSS v = 2.4 + (loop_open ? 0 : ((v(FS1) > 1 ? loop_k1 : 0) + (v(FS2) > 1 ? loop_k2 : 0)
++ + (v(FS3) > 1 ? loop_k3 : 0) + (v(FS4) > 1 ? loop_k4 : 0))*(v(GATE) - 0.65))
 rf1 F1 VSS 1meg
 rf2 F2 VSS 1meg
 rf3 F3 VSS 1meg

@@ -6,7 +6,8 @@
 .param dip_node=0 dip_low=0 tau2=2u tau3=2u tau4=2u tau1=2u
 
 .subckt readout VDD VSS VCCD VREF IREF SEL1 SEL0 PD TEST TRIM2 TRIM1 TRIM0 VO ATB_FORCE ATB_SENSE
-+ F1 K1 G1 F2 K2 G2 F3 K3 G3 F4 K4 G4
++ F1 K1 G1 F2 K2 G2 F3 K3 G3 F4 K4 G4 EN
+ren EN VSS 1meg
 bsource1 F1 VSS v = abs(dip_node - 1) < 0.5 ? 2.4 - (2.4 - dip_low)*max(0, min(1, min((time - 300u)/0.5u, (305.5u - time)/0.5u))) : 2.4
 bsource2 F2 VSS v = abs(dip_node - 2) < 0.5 ? 2.4 - (2.4 - dip_low)*max(0, min(1, min((time - 300u)/0.5u, (305.5u - time)/0.5u))) : 2.4
 bsource3 F3 VSS v = abs(dip_node - 3) < 0.5 ? 2.4 - (2.4 - dip_low)*max(0, min(1, min((time - 300u)/0.5u, (305.5u - time)/0.5u))) : 2.4

@@ -10,7 +10,8 @@
 .param active1=0 active2=0 active3=0 active4=0 pd_current=0 absent_current=0
 
 .subckt readout VDD VSS VCCD VREF IREF SEL1 SEL0 PD TEST TRIM2 TRIM1 TRIM0 VO ATB_FORCE ATB_SENSE
-+ F1 K1 G1 F2 K2 G2 F3 K3 G3 F4 K4 G4
++ F1 K1 G1 F2 K2 G2 F3 K3 G3 F4 K4 G4 EN
+ren EN VSS 1meg
 vsource1 F1 VSS 2.4
 vsource2 F2 VSS 2.4
 vsource3 F3 VSS 2.4

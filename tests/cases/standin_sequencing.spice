@@ -5,7 +5,8 @@
 .param below1=0 below2=0 below3=0 below4=0 after1=0 after2=0 after3=0 after4=0 dip_bump=0
 
 .subckt readout VDD VSS VCCD VREF IREF SEL1 SEL0 PD TEST TRIM2 TRIM1 TRIM0 VO ATB_FORCE ATB_SENSE
-+ F1 K1 G1 F2 K2 G2 F3 K3 G3 F4 K4 G4
++ F1 K1 G1 F2 K2 G2 F3 K3 G3 F4 K4 G4 EN
+ren EN VSS 1meg
 bsource1 F1 VSS v = v(VDD) < 0.8 ? below1 : v(VDD) < 1.6 ? 0 : after1
 bsource2 F2 VSS v = v(VDD) < 0.8 ? below2 : v(VDD) < 1.6 ? 0 : after2
 bsource3 F3 VSS v = v(VDD) < 0.8 ? below3 : v(VDD) < 1.6 ? 0 : after3

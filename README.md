@@ -72,7 +72,7 @@ were SIGNOFF PASS and SIGNOFF PASS.
 | aged_sense_error (project) | `aged.error_mv` | at most 2 mV | 0.11483 mV | fast | extracted core |
 | mode_changes (project) | `modes.lowest_mv` | at least -50 mV | -16.57 mV | fast | extracted core |
 | supply_sequencing (project) | `sequencing.peak_mv` | at most 50 mV | 10.548 mV | tt | extracted core |
-| raw_offset (project, stretch) | `offset.error_mv` | at most 1 mV | **4.6061 mV, missed** | tt, sigma of 30 samples | extracted core |
+| raw_offset (project, stretch) | `mismatch.offset_mv` | at most 1 mV | **4.6061 mV, missed** | tt, sigma of 30 samples | extracted core |
 | sensor_vsg (core) | `core_sensor.vsg_v` | at most 1.85 V | 1.8012 V | slow | extracted |
 | sense_resistance (core) | `core_mux.sense_ohm` | at most 1500 ohm | 1230.5 ohm | slow | extracted |
 | pad_hbm_peak (core) | `core_pads.internal_peak_v` | at most 5.5 V | 4.9076 V | slow | extracted |
@@ -117,6 +117,7 @@ VO of each. ngspice 45 and the SKY130 kit under `$PDK_ROOT` must be installed, a
 | `make datasheet` | the datasheet's electrical table and curves from the last sign-off run (`CHECKOUT=DIR` for another checkout) |
 | `make test` | the project's tests (`pytest`) |
 | `make signoff` | `signoff run signoff/alamon.toml` |
+| `make signoff-sram` | `signoff run signoff/alamon_sram.toml`, the upset channel's benches at its five corners |
 | `make layout` | draws `tid_sensors`, `pad_pair` and `kelvin_mux` into `build/layout/` from the Magic scripts in `layout/` |
 | `make extract` | `make layout`, then `signoff run` on `signoff/alamon_core.toml` (DRC, LVS, core rows) and on `signoff/alamon.toml` with the extracted core |
 | `make plot` | `make layout`, then the block plots in `doc/img/` |
@@ -141,6 +142,12 @@ minutes), of which the macro's sign-off took 1557 s of benches and 272 s of plan
 1443 s on an idle machine for the macro before the folded OTA. The 30 minutes that CI aims at are
 missed by 70 s: `stability` alone takes about 14 minutes a corner and starts only after the
 mismatch samples (`signoff/pending`, row `ci-time`).
+
+The `stability` bench is the one bench without `ctrl`. Newton finds no read state of its latches
+and timers, and the loop's small-signal behaviour does not involve the logic, so the AC bench ties
+each of `ctrl`'s 41 outputs through 1 kohm to its read-mode level for the channel and trim code of
+each case (`tests/test_stability_wiring.py` checks that every output is held). Every transient bench
+keeps `ctrl` acting.
 
 The Kelvin mux, the sensors and the pad pair are drawn by the Magic scripts in `layout/` and signed
 off in `signoff/alamon_core.toml` (DRC, LVS, capacitance extraction and one row on each block alone).
