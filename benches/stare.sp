@@ -353,9 +353,60 @@ set num_threads=1
 
 * results, each starting from a value that fails
 let results = vector(8) + 999
+let margins = vector(2)
 let lsb = 2.4/96
 let half = lsb/2
 set failed = 0
+
+* DAC error at every code, from one dc sweep in stare
+* Run the dc analyses before the transient: a sweep started from the transient's last point
+* converged to a wrong state.
+* The keepers hold every cell sensitive, so below V_OS they draw crowbar current from VC.
+dc v_code 0 63 1
+let ideal = v(vref)*(12 + v(code))/96
+let errors = abs(v(v0) - ideal)/lsb
+let dac_error = maximum(errors)
+let vc_error = maximum(abs(v(vc) - v(vref)*72/96)/lsb*(v(code) gt 23.5))
+if length(errors) < 64
+  echo "the code sweep stopped early"
+  set failed = 1
+end
+let const.results[4] = dac_error
+echo "DAC: worst error $&dac_error LSB; VC error from code 24 up $&vc_error LSB"
+
+* loop margins at code 32, both loops broken at once
+alter v_code dc = 32
+alter l_break_v0 = 1g
+alter l_break_vc = 1g
+alter c_inject_v0 = 1
+alter c_inject_vc = 1
+ac dec 10 10 10meg
+set case = 0
+foreach loop v0 vc
+  let loop_gain = -v({$loop}_level)/v({$loop}_feedback)
+  let loop_mag = mag(loop_gain)
+  let loop_phase = 180/pi*cph(loop_gain)
+  let crossover = 0
+  meas ac crossover when loop_mag=1 fall=1
+  if crossover <= 0
+    echo "no crossover in the $loop loop"
+    set failed = 1
+    let crossover = 1k
+  end
+  let phase_at = -180
+  meas ac phase_at find loop_phase at=crossover
+  let margin = 180 + phase_at
+  let dc_gain_db = db(loop_mag[0])
+  echo "$loop loop, code 32: crossover $&crossover Hz, margin $&margin deg, gain $&dc_gain_db dB"
+  let const.margins[$case] = margin
+  let next = $case + 1
+  set case = "$&next"
+end
+let const.results[6] = minimum(const.margins)
+alter l_break_v0 = 1n
+alter l_break_vc = 1n
+alter c_inject_v0 = 1f
+alter c_inject_vc = 1f
 
 * transient: power-down, power-up, stare at code 32, one LSB down, out, stare at code 24
 tran 0.1u 320u 0 1u
@@ -438,51 +489,6 @@ if min(kept_first, kept_last) < final3/2
   echo "cells flipped during the stare at code 24"
   set failed = 1
 end
-
-* DAC error at every code, from one dc sweep in stare
-* The keepers hold every cell sensitive, so below V_OS they draw crowbar current from VC.
-dc v_code 0 63 1
-let ideal = v(vref)*(12 + v(code))/96
-let errors = abs(v(v0) - ideal)/lsb
-let dac_error = maximum(errors)
-let vc_error = maximum(abs(v(vc) - v(vref)*72/96)/lsb*(v(code) gt 23.5))
-if length(errors) < 64
-  echo "the code sweep stopped early"
-  set failed = 1
-end
-let const.results[4] = dac_error
-echo "DAC: worst error $&dac_error LSB; VC error from code 24 up $&vc_error LSB"
-
-* loop margins at code 32, both loops broken at once
-alter v_code dc = 32
-alter l_break_v0 = 1g
-alter l_break_vc = 1g
-alter c_inject_v0 = 1
-alter c_inject_vc = 1
-ac dec 10 10 10meg
-let const.margins = vector(2)
-set case = 0
-foreach loop v0 vc
-  let loop_gain = -v({$loop}_level)/v({$loop}_feedback)
-  let loop_mag = mag(loop_gain)
-  let loop_phase = 180/pi*cph(loop_gain)
-  let crossover = 0
-  meas ac crossover when loop_mag=1 fall=1
-  if crossover <= 0
-    echo "no crossover in the $loop loop"
-    set failed = 1
-    let crossover = 1k
-  end
-  let phase_at = -180
-  meas ac phase_at find loop_phase at=crossover
-  let margin = 180 + phase_at
-  let dc_gain_db = db(loop_mag[0])
-  echo "$loop loop, code 32: crossover $&crossover Hz, margin $&margin deg, gain $&dc_gain_db dB"
-  let const.margins[$case] = margin
-  let next = $case + 1
-  set case = "$&next"
-end
-let const.results[6] = minimum(const.margins)
 
 * figures
 setplot const

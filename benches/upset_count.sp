@@ -29,14 +29,15 @@ cvref vref 0 10p
 
 * controls, VCCD logic except ACTIVE, each through 1 kohm
 * ACTIVE and SR_EN rise after the supplies; SR_STARE at 110 us, once the stare supply has had
-* 100 us to settle. ACTIVE is low from 180 to 190 us with SR_STARE left high, which must not
-* resume the stare; SR_STARE falls at 200 us and rises again at 300 us, after the supply has
-* settled again, and falls for good at 370 us.
+* 100 us to settle. ACTIVE is low from 180 to 190 us, and power-down must override SR_STARE,
+* still high, until it falls at 189 us, before ACTIVE returns: a stare resumed onto a stare
+* supply that has just restarted flips every cell. SR_STARE rises again at 300 us, after the
+* supply has settled again, and falls for good at 370 us.
 v_active active_source 0 pwl(0 0 400n 0 410n {vdd} 180u {vdd} 180.01u 0 190u 0 190.01u {vdd})
 r_active active_source active 1k
 v_enable enable_source 0 pwl(0 0 450n 0 460n {vccd})
 r_enable enable_source enable 1k
-v_stare stare_source 0 pwl(0 0 110u 0 110.01u {vccd} 200u {vccd} 200.01u 0 300u 0 300.01u {vccd} 370u {vccd}
+v_stare stare_source 0 pwl(0 0 110u 0 110.01u {vccd} 189u {vccd} 189.01u 0 300u 0 300.01u {vccd} 370u {vccd}
 + 370.01u 0)
 r_stare stare_source stare 1k
 
@@ -163,12 +164,12 @@ let t_end = time[length(time) - 1]
 * the transient finished.
 let count_error = 256
 
-* refuse a stare that resumed after the PD pulse before SR_STARE rose again
+* refuse a stare that went on through the PD pulse or resumed before SR_STARE rose again
 * V0 dips about 0.27 V below VDD at tt in that time without a stare; a stare takes it below 1.9 V.
 let resumed_v0 = 0
-meas tran resumed_v0 min v(v0) from=192u to=299u
+meas tran resumed_v0 min v(v0) from=182u to=299u
 if resumed_v0 < 0.75*vdd_level
-  echo "V0 fell to $&resumed_v0 V after the PD pulse, before SR_STARE rose again"
+  echo "V0 fell to $&resumed_v0 V in or after the PD pulse, before SR_STARE rose again"
   let t_end = 0
 end
 if t_end < 381.99u

@@ -303,9 +303,9 @@ xoff_bias_p bias_p ON VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as
 xoff_bias_n bias_n ON_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 * Miller links
-* Open each Miller capacitor from the output and short it to its gate in power-down. Across the
-* output held at VDD they would charge to 3.3 V and slew back at 16 mV/us, 105 us at fs; near
-* zero they start within about 1 V of their operating voltages.
+* Open each Miller capacitor from the output in power-down and hold both plates at its gate's
+* level. Across the output held at VDD they would charge to 3.3 V and slew back at 16 mV/us, 105 us
+* at fs; from zero they start within about 1 V of their operating voltages.
 xlink_p miller_p ON_B zero_p VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xoff_miller_p miller_p ON VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xlink_n miller_n ON zero_n VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84

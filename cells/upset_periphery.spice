@@ -87,14 +87,7 @@ xsupply_request enable_h ACTIVE supply_request_b VDD VSS ctrl_nand2
 xsupply_drive supply_request_b SUPPLY_ON VDD VSS ctrl_driver
 xsupply_drive_b SUPPLY_ON SUPPLY_ON_B VDD VSS ctrl_driver
 
-* stare arming
-* Power-down or SR_EN low clears the latch, and it sets again only while SR_STARE is low. A stare
-* left requested through a PD pulse therefore waits for SR_STARE to fall and rise again, rather
-* than resuming onto a stare supply that has only just restarted.
-xarm_set SUPPLY_ON stare_hb arm_set_b VDD VSS ctrl_nand2
-xarm_latch arm_set_b armed_b armed VDD VSS ctrl_nand2
-xarm_latch_b SUPPLY_ON armed armed_b VDD VSS ctrl_nand2
-xstare_request stare_h armed stare_request_b VDD VSS ctrl_nand2
+xstare_request stare_h SUPPLY_ON stare_request_b VDD VSS ctrl_nand2
 xstare_drive stare_request_b STARE VDD VSS ctrl_driver
 xstare_drive_b STARE STARE_B VDD VSS ctrl_driver
 

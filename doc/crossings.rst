@@ -120,3 +120,39 @@ worst channel step settles in up to 36.8 us (sf, 3.0 V, 70 C), against an aim of
 open in ``signoff/pending``. The power-down current is highest at sf, 3.0 V, 70 C (16.8 nA),
 against 100 nA. Which trim codes keep VO inside its range at each crossing is in
 ``doc/trim_codes.rst``.
+
+Upset channel
+-------------
+
+The upset channel's own corners already include sf at 3.0 V, 0 C and fs at 3.6 V, 70 C. Its
+crossings put each skewed corner at the other supply and temperature end: sf at 3.6 V, 70 C and fs
+at 3.0 V, 0 C, with VCCD at 1.95 and 1.6 V. The array and periphery hold no resistor or capacitor
+of the kit, so the passives crossings concern the stare supply alone. Each figure is from one
+``signoff sim signoff/alamon_sram.toml BENCH --corner CORNER --at vdd=V --at temp=T --at vccd=W
+--schematic`` of the working tree that became commit 1e3f8b9, with ``qcrit`` as amended after it
+(the cell's state held through the operating point, and the array's measured rail capacitance).
+
+.. list-table:: Upset channel at the crossings (schematic)
+   :header-rows: 1
+
+   * - Crossing
+     - ``sram_pattern`` bit errors
+     - ``qcrit`` Qc at code 28 (fC)
+     - ``qcrit`` V_OS (V)
+     - ``stare_quiet`` code / flips
+   * - sf, 3.6 V, 70 C
+     - 0
+     - 29
+     - 0.732
+     - 21 / 0
+   * - fs, 3.0 V, 0 C
+     - 0
+     - 38
+     - 0.870
+     - 27 / 0
+
+Both crossings write and read the checkerboard without error, and no cell flips through a stare
+entered at code 63 and stepped down to V_OS + 3 LSB. V_OS spans 0.72 V (sf, 3.0 V, 0 C) to 0.87 V
+(fs at either end) over the corners and crossings, so the code that keeps a given margin above
+V_OS moves by six codes with the process. A fixed code 28 (1.0 V) stays 130 mV above V_OS
+everywhere.

@@ -518,8 +518,9 @@ signoff/alamon_sram.toml BENCH --corner CORNER --schematic`` (``signoff/alamon.t
        code step at 50 deg of margin undershoots by about 200 mV.
      - blocker
      - The stare supply settles into its capacitors while the read switches still hold V0 and VC
-       at VDD, and only then does SR_STARE open them. Codes move one LSB at a time. A stare left
-       requested through a PD pulse does not resume until SR_STARE falls and rises again (row 60).
+       at VDD, and only then does SR_STARE open them. Codes move one LSB at a time. The V0 stare
+       switch feeds V0 through 400 kohm, so the array's charge comes down slowly enough for the
+       regulator to follow.
      - ``stare`` prints ``undershoot_lsb`` (row ``stare_undershoot``); ``stare_quiet`` enters at
        code 63 and steps down to V_OS + 3 LSB of each corner with no flip at any of the five
        corners (row ``stare_quiet``).
@@ -541,11 +542,27 @@ signoff/alamon_sram.toml BENCH --corner CORNER --schematic`` (``signoff/alamon.t
    * - 60
      - A PD pulse in the middle of a stare with SR_STARE left high. The stare resumed as PD fell,
        onto a stare supply whose reference and regulators had just restarted, and at tt all 256
-       cells flipped; the VC regulator's output also sat at VSS in power-down.
+       cells flipped (``upset_count`` with gear integration). The VC regulator's output also sat
+       at VSS in power-down.
      - blocker
-     - A latch in the periphery arms a stare only while SR_STARE is low with the supply on, and
-       power-down or SR_EN low disarms it. The VC regulator's output is held at VDD in power-down,
-       as the V0 regulator's is.
-     - ``upset_count`` holds SR_STARE high through its PD pulse, refuses any fall of V0 before
-       SR_STARE rises again, and counts the cells struck over Qc before and after the pulse
-       (row ``upset_count_typical``).
+     - The VC regulator's output is held at VDD in power-down, as the V0 regulator's is. The user
+       guide (``doc/upset_channel.rst``) requires SR_STARE to fall while PD or TEST is high and to
+       rise 100 us after both fall. A latch that refused the resume was tried and dropped (row 61),
+       so the upset logic must do this and stands open in ``signoff/pending`` (``stare-interrupt``).
+     - ``upset_count`` holds SR_STARE high for 9 us of its 10 us PD pulse, refuses any fall of V0
+       before SR_STARE rises again, and counts the cells struck over Qc before and after the
+       pulse (row ``upset_count_typical``, met at all five corners).
+   * - 61
+     - Review of the stare-arming latch (a latch set only while SR_STARE is low with the supply on,
+       cleared by power-down or SR_EN low). Nothing in the planned upset logic notices a stare
+       that the latch has ended, so the count comes out low by the lost exposure with no flag. It
+       guards SR_EN and SR_STARE raised together only within about 1 ns of skew (upset_periphery
+       alone, 10 ns edges through 1 kohm, at tt, ss, ff, sf and fs). ACTIVE is also low in TEST
+       mode and falls 0.3 to 1 us after PD or TEST rises (reading of ``ctrl``).
+     - major
+     - The latch is dropped: in the ``supply`` bench at the fast corner it also ended the stare at
+       the dose readout's channel change at 600 us, with ACTIVE and SUPPLY_ON steady, and its cause
+       was not found in the time taken. The upset logic is to take PD and TEST and lower SR_STARE
+       itself (``signoff/pending``, ``stare-interrupt``).
+     - Scratch decks of the review under ``build/rv`` (not kept); ``supply`` at fast with and
+       without the latch (``doc/failures.rst``).

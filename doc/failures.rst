@@ -539,3 +539,52 @@ tolerance, and the default reltol.
 The same step limit on the ``mismatch`` bench (``tran 1u 265u`` with a 5 us limit) was tried and
 dropped: 9 of its 30 samples then gave no figure, because a reading window held too few
 timepoints for its measure. The bench keeps its 1 us step, about 45 s of CPU a sample.
+
+Upset count read 2 under trapezoidal steps, 252 under gear
+----------------------------------------------------------
+
+The first ``upset_count`` ran with trapezoidal steps and read a count error of 2 at all five
+corners: the two cells struck over Qc before the PD pulse were found restored. The same deck under
+gear steps read 252, every cell flipped, and the trapezoidal run showed V0 at 3.96 V, above VDD,
+and B ringing in sign from one timepoint to the next after the pulse. The gear run was the true
+one. With SR_STARE left high through the PD pulse the stare resumed as PD fell, onto a stare supply
+whose reference, V0 and VC regulators had just restarted (the VC regulator's output was also pulled
+to VSS in power-down), and V0 and VC went through unsettled levels. The VC regulator's output is now
+held at VDD in power-down, the bench lowers SR_STARE during the pulse as the user guide requires,
+and the bench runs gear steps. It then reads 0 at every corner (``signoff sim
+signoff/alamon_sram.toml upset_count --corner C --schematic``, 3.5 to 4.1 minutes a corner).
+
+A latch in the periphery that armed a stare only while SR_STARE was low with the supply on, so that
+a stare could not resume by itself, made ``upset_count`` read 0 with SR_STARE left high. In the
+``supply`` bench at the fast corner it ended the stare at 600 us, at the dose readout's channel
+change, with ACTIVE, SR_EN's level shifter and SUPPLY_ON all steady, the same with default
+tolerances and without bypass. Its cause was not found, and the latch was dropped.
+
+Critical-charge search that depended on its neighbours
+------------------------------------------------------
+
+``qcrit`` strikes the cells of its three codes in one transient, each on its own rails, and first
+set each cell's state by a nodeset. Two runs of the same decks at tt, which differed only by 1 uV
+in the code 20 level, settled the code 28 cell in opposite states at the operating point, so one
+run called code 28 under V_OS. A conductance of 1 mS now holds A low through the operating point
+and lets go over 0.1 us, 0.5 us before the strike. With A held, a strike near the critical charge
+at sf and V0 = 0.8 V stalled the transient without an error, as a strike started from ``.ic``
+had, and a 10 Gohm shunt on every node (``rshunt``, 80 pA on B) ends the stall. The searches now
+give Qc at code 28 of 32, 29, 35, 22 and 39 fC at tt, slow, fast, sf and fs, the same as the first
+version where it held, in 12 to 20 s a corner.
+
+Stare supply settling and entry
+-------------------------------
+
+The first stare supply settled after SUPPLY_ON in about 100 us or more at every corner and
+undershot by 0.53 LSB on entry at tt (0.63 at fast), with VC dipping 13.6 LSB at tt and 24.7 at
+slow (``stare`` bench, schematic). With an ideal reference V0 would have needed 190 us, because its
+Miller capacitor charged to the whole supply in power-down. A resistor in series with the V0 stare
+switch slows the array's charge onto the regulator: 1 Mohm gave 0.10 LSB of undershoot but V0 had
+not settled 80 us later, 400 kohm gave 0.22 LSB at tt and 0.35 at fast, and 400 kohm with the
+Miller capacitor cut to 2.2 pF gave 0.002 LSB, which is kept. Shorting the V0 Miller capacitor in
+power-down made V0 settle later (117 us at tt). Disconnecting both VC Miller capacitors in
+power-down, with the 2.2 pF V0 capacitor, gave 47 and 34 us for V0 and 60 and 53 us for VC at tt and
+fs (scratch decks with the array lumped into one cell). The slower V0 also removed most of VC's
+dip, which came from the sensitive nodes coupling through Mp1's long gates, and VC now dips 1.1 to
+1.5 LSB. The 400 kohm adds about 2 mV of static error from array leakage at fast.

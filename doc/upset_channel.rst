@@ -88,11 +88,11 @@ Stare cycle
 #. Write 0xFFFF again before the next stare.
 
 PD = 1 during a stare returns V0 and VC to VDD through the read switches and keeps every cell's
-state. The stare does not resume when PD falls, even with SR_STARE still high, because the stare
-supply restarts with PD and has not settled yet. A latch in the periphery arms a stare only while
-SR_STARE is low with the supply on, and power-down or SR_EN low disarms it. To go on staring after
-a PD pulse, lower SR_STARE, wait 100 us for the stare supply to settle and raise SR_STARE again.
-For the same reason SR_STARE must rise after SR_EN, never with it.
+state, and so does TEST = 1, which also disables the dose readout. The stare supply restarts when
+PD or TEST falls, so you must lower SR_STARE while PD or TEST is high and raise it again only
+100 us after both have fallen. If SR_STARE is still high when they fall, the stare resumes at once
+onto regulators that have not settled, and every cell in the sensitive state can flip. For the
+same reason SR_STARE must rise 100 us after SR_EN, never with it.
 
 Choosing the code
 -----------------

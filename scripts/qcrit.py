@@ -86,15 +86,14 @@ def struck_cells(folder, name, header, netlist, vdd, rails, charges):
                   f"rvc_{index} vc_source_{index} vc_{index} {RAIL_OHM}", f"cvc_{index} vc_{index} 0 {ARRAY_VC_F}",
                   f"xcell{index} bitline bitline 0 vc_{index} v0_{index} 0 upset_cell",
                   f"istrike{index} xcell{index}.b 0 pwl(0 0 {STRIKE_AT_S} 0 {rise_end} {peak:.6g} {fall_end} 0)",
-                  f"shold{index} xcell{index}.a 0 hold 0 hold_switch",
+                  f"bhold{index} xcell{index}.a 0 i = v(xcell{index}.a)*1m*max(0, min(1, ({HOLD_UNTIL_S} - time)/1e-7 + 1))",
                   f".nodeset v(xcell{index}.b)={v0} v(xcell{index}.a)=0"]
 
-    # Hold A low through the operating point and let go well before the strike. A nodeset alone
-    # let Newton settle some cells in the flipped state, and a hard strike started from .ic
-    # stalled the transient at sf.
-    lines += [f"vhold hold 0 pwl(0 1 {HOLD_UNTIL_S} 1 {HOLD_UNTIL_S + 1e-9} 0)",
-              ".model hold_switch sw vt=0.5 vh=0.1 ron=1k roff=1e12",
-              ".option method=gear", ".control", "set num_threads=1",
+    # Hold A low through 1 kohm in the operating point and let go over 0.1 us, well before the
+    # strike. A nodeset alone let Newton settle some cells in the flipped state.
+    # A 10 Gohm shunt on every node (80 pA on B, 0.2 fC over the run) ends a stall of the transient
+    # after a strike near the critical charge at sf, V0 0.8 V, met with the cell held or set by .ic.
+    lines += [".option method=gear rshunt=1e10", ".control", "set num_threads=1",
               f"tran 10p {WATCH_S} 0 {STEP_LIMIT_S}",
               "let t_end = time[length(time) - 1]",
               'echo "t_end_0 = $&t_end"']

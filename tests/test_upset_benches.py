@@ -142,10 +142,10 @@ def test_count_refuses_a_stopped_transient(tmp_path):
     assert "the transient stopped at" in run_log(tmp_path)
 
 
-def test_count_refuses_a_stare_that_resumes_after_power_down(tmp_path):
-    result = figures(tmp_path, "upset_count", stuck(OVER) + "\n.param stare_resumes=1")
+def test_count_refuses_a_stare_that_power_down_does_not_end(tmp_path):
+    result = figures(tmp_path, "upset_count", stuck(OVER) + "\n.param stare_ignores_power_down=1")
     assert result["count_error"] == 256
-    assert "after the PD pulse, before SR_STARE rose again" in run_log(tmp_path)
+    assert "in or after the PD pulse, before SR_STARE rose again" in run_log(tmp_path)
 
 
 @pytest.mark.parametrize("vdd, drop, error", [

@@ -20,6 +20,10 @@ every macro bench simulates them from their extracted netlists.
             +--gate bus--[G1..G4]--> sensor gates, R4 bottom; parks and clamps to VSS
             +--[buffer]--> VO
  SEL[1:0] PD TEST TRIM[2:0] (VCCD) -> [ctrl: level shifters, VCCD fail-safe, channel timing, preset]
+                                                  | EN
+ SR_* (VCCD) -> [upset_periphery: shifters, decoder, precharge, write, read] -> SR_DOUT[15:0]
+                        | WL, BL, BLB               | SUPPLY_ON, STARE, code
+                 [upset_array 16 x 16] <-- V0, VC -- [stare_supply: follower, DAC, regulators, switches] <- VREF
 ```
 
 At wake-up the OTA and the buffer start from a preset: for 13 to 16 us after PD falls each second
@@ -32,6 +36,15 @@ first channel's switches have closed. At TEST entry the sensor clamps hold every
 for ten delay steps while the tester switches join the force bus to the tester's pad. A self-test
 sequencer in SystemVerilog wakes the macro and steps through its four channels, and a model in
 Python predicts VO term by term from the blocks' own characterisation.
+
+Beside the dose readout sits an upset-counting SRAM channel: a 16 x 16 array of six-transistor cells
+on g5v0d10v5 devices whose restoring pMOS takes its source from an adjustable stare supply V0, with
+a collection diode on each cell's sensitive node. Written with 0xFFFF and held at a low V0, a cell
+flips when a particle deposits more than its critical charge, and stays flipped when V0 returns to
+VDD, so reading the array counts the upsets. V0 and the cell rail VC come from VREF through a
+follower, a 6-bit string DAC and two regulators, and read switches hold both at VDD outside a stare.
+The channel runs only while the readout is enabled and returns on its own SR_VSS. `doc/upset_channel.rst`
+describes its ports and the stare cycle.
 
 | drawn block | picture |
 |---|---|
@@ -162,6 +175,7 @@ sub-nanohm diode resistance slowed its HBM transient sixtyfold.
 |---|---|
 | `doc/design_review.rst` | the reviews of the architecture, the macro, the model, the sequencer and the self-test, each failing case with its fix and covering bench |
 | `doc/crossings.rst` | every block's shortest bench at the crossings of the ranges |
+| `doc/upset_channel.rst` | the upset channel's ports, accesses and stare cycle, and how to choose the stare code |
 | `doc/trim_codes.rst` | the trim codes that hold at each corner and crossing (generated) |
 | `doc/mismatch.rst` | the channel spread over 200 of sign-off's mismatch samples |
 | `doc/model.rst` | the readout model: its equations, terms, noise, how to run it, and its records |
