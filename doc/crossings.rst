@@ -100,9 +100,10 @@ repeat a single case with ``scripts/run_bench.py DECK --corner ss --vdd 3.0 --te
 
 The offset figures carry no mismatch, so they show the systematic sense error of one channel at
 0 krad. They were printed by the ``offset`` bench of that commit, which has since been folded into
-``mismatch``: run without samples, ``mismatch`` prints the same error as ``offset_mv``. ``wakeup_cross`` runs channel 1 at 356.7 krad and trim code 7 from both cold starts, the
-worst case of ``wakeup``. ``stability`` gives the worst loop margin over every channel, dose and
-trim code it runs, and prints none if any of its operating points fails to hold the loop.
+``mismatch``: run without samples, ``mismatch`` prints the same error as ``offset_mv``.
+``wakeup_cross`` runs channel 1 at 356.7 krad and trim code 7 from both cold starts, the worst case
+of ``wakeup``. ``stability`` gives the worst loop margin over every channel, dose and trim code it
+runs, and prints none if any of its operating points fails to hold the loop.
 
 Results
 -------
@@ -156,3 +157,8 @@ entered at code 63 and stepped down to V_OS + 3 LSB. V_OS spans 0.72 V (sf, 3.0 
 (fs at either end) over the corners and crossings, so the code that keeps a given margin above
 V_OS moves by six codes with the process. A fixed code 28 (1.0 V) stays 130 mV above V_OS
 everywhere.
+
+The stare supply's own bench, ``stare``, was not run at the crossings. It takes 5 to 12 minutes a
+corner and its operating point does not converge at sf, so it stands open in ``signoff/pending``,
+and the passives crossings of the stare supply (ss with low and ff with high resistors and
+capacitors) are not covered yet.

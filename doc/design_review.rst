@@ -511,7 +511,8 @@ signoff/alamon_sram.toml BENCH --corner CORNER --schematic`` (``signoff/alamon.t
      - blocker
      - Inverter 1 is W 0.42 L 8 um on a 1.8 V cell rail, so its crowbar is a few nA a cell.
      - ``supply`` with the channel staring at code 28 and every cell in the sensitive state: 13.90
-       uA at tt while a channel is read (row ``active_current``); ``stare`` prints ``stare_ua``.
+       uA at tt while a channel is read (row ``active_current``); ``stare`` prints ``stare_ua``,
+       1.42 uA at tt (``.ci/run`` of commit cde4a9f).
    * - 57
      - Stare entry with the stare supply just powered: its decoupling capacitor starts at VSS and
        shares the array's charge, V0 falls below V_OS and every sensitive cell flips. A downward
@@ -530,9 +531,9 @@ signoff/alamon_sram.toml BENCH --corner CORNER --schematic`` (``signoff/alamon.t
      - major
      - Mn2 and the access devices have L = 1 um or more, and every logic device of the periphery
        and stare supply has L = 1 um.
-     - ``supply`` holds the whole macro with the channel in power-down: 9.68 nA at tt (row
-       ``pd_current``, which CI runs at every corner of ``alamon``); ``stare`` prints ``off_na``
-       (1.20 nA at fast).
+     - ``supply`` holds the whole macro with the channel in power-down: 9.68 nA at tt and 25.6 nA
+       at fast (row ``pd_current``; the fast figure from the ``.ci/run`` of commit cde4a9f with the
+       core extracted); ``stare`` prints ``off_na`` (1.09 nA at fast in that run).
    * - 59
      - A 256-cell array at five corners was not timed against CI's budget.
      - major for CI
@@ -566,3 +567,33 @@ signoff/alamon_sram.toml BENCH --corner CORNER --schematic`` (``signoff/alamon.t
        itself (``signoff/pending``, ``stare-interrupt``).
      - Scratch decks of the review under ``build/rv`` (not kept); ``supply`` at fast with and
        without the latch (``doc/failures.rst``).
+
+Review of the hardened readout
+------------------------------
+
+The readout hardened against its own dose was reviewed for CI's time before the upset channel
+joined CI. Figures name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 62
+     - CI ran green in 2383 s with 265 CPU-minutes of user time, past CI's 120-minute cut-off on a
+       2-core machine before the upset channel's five corners were added. ``stability`` took 61
+       CPU-minutes, because each of its 24 cases took its operating point from a 60 us transient,
+       and ``offset`` ran a second set of 30 mismatch samples.
+     - major for CI
+     - ``stability`` ties ``ctrl``'s 41 outputs through 1 kohm to their read-mode levels (2 min 3 s at
+       slow, loop margin 80.0 deg, schematic), the raw offset comes from the ``mismatch`` samples'
+       own runs and ``offset`` is gone, ``wakeup`` drops the three aged runs of the check channel,
+       which takes no dose, and ``supply`` lets its quiet phases pass in 5 us steps.
+       ``stability`` took 7 CPU-minutes in CI, but the readout's benches and faults still took
+       about 171 CPU-minutes against the 130 aimed at, because the upset channel in ``supply`` and
+       CI's load lengthened every run, so the aim stands open (``signoff/pending``, ``ci-time``).
+     - ``.ci/run`` on a clean clone of commit cde4a9f: 3434 s, 285.6 CPU-minutes of user time.

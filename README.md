@@ -5,8 +5,9 @@ chip on SKY130. It reads three thick-oxide pFET dose sensors and one `res_high_p
 at its zero-temperature-coefficient current. A trimmed cascode mirror forces 2.5 uA into the selected
 sensor's source through a Kelvin mux, a two-stage OTA with a folded-cascode first stage holds that
 source at VREF = 2.4 V by driving the sensor's gate, and a follower buffers the gate voltage to VO. VO therefore equals VREF - VSG, and
-falls by 475 mV as the sensor's threshold moves with dose up to 356.7 krad. The macro draws 12.4 uA
-at 3.3 V while reading and 11.0 nA in power-down at the fast corner, and a production tester reaches
+falls by 475 mV as the sensor's threshold moves with dose up to 356.7 krad. The macro draws 13.9 uA
+at 3.3 V while reading with its upset channel in a stare, and 25.6 nA in power-down at the fast
+corner, and a production tester reaches
 every sensor through two protected analog test pads. Every circuit is a hand-sized SPICE netlist on
 the kit's g5v0d10v5 devices. The Kelvin mux, the sensors and the pad pair are drawn in Magic, and
 every macro bench simulates them from their extracted netlists.
@@ -54,11 +55,12 @@ describes its ports and the stare cycle.
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit 732a0cc on a clean clone (reports
-`build/signoff/alamon/report.json` and `build/signoff/alamon_core/report.json`). In `alamon` the
-three drawn blocks are extracted (capacitance only) and the mirror, OTA, buffer and `ctrl` are
-schematics. Where a row runs at three corners, the worst corner is named. The last lines of the two runs
-were SIGNOFF PASS and SIGNOFF PASS.
+Every figure below is from the `.ci/run` of commit cde4a9f on a clean clone (reports
+`build/signoff/alamon/report.json`, `build/signoff/alamon_core/report.json` and
+`build/signoff/alamon_sram/report.json`). In `alamon` the three drawn blocks are extracted
+(capacitance only) and the mirror, OTA, buffer, `ctrl` and the upset channel are schematics. Where a
+row runs at several corners, the worst corner is named. The last lines of the three runs were
+SIGNOFF PASS (`alamon`), SIGNOFF PASS (`alamon_core`) and SIGNOFF OPEN (`alamon_sram`).
 
 | row | figure | limit | result | worst corner | netlist |
 |---|---|---|---|---|---|
@@ -67,11 +69,11 @@ were SIGNOFF PASS and SIGNOFF PASS.
 | sense_error | `sense.error_mv` | at most 2 mV | 0.12336 mV | fast | extracted core |
 | atb_error | `testmode.atb_error_mv` | at most 1 mV | 0.33581 mV | slow | extracted core |
 | channel_spread | `mismatch.spread_mv` | at most 3 mV | 2.446 mV | tt, sigma of 30 samples | extracted core |
-| wakeup | `wakeup.settle_us` | at most 100 us | 50.403 us | slow | extracted core |
-| loop_phase_margin | `stability.loop_pm_deg` | at least 50 deg | 77.339 deg | fast | extracted core |
-| buffer_phase_margin | `stability.buffer_pm_deg` | at least 50 deg | 68.242 deg | fast | extracted core |
-| active_current | `supply.active_ua` | at most 16 uA | 12.405 uA | tt | extracted core |
-| pd_current | `supply.pd_na` | at most 100 nA | 11.045 nA | fast | extracted core |
+| wakeup | `wakeup.settle_us` | at most 100 us | 50.438 us | slow | extracted core |
+| loop_phase_margin | `stability.loop_pm_deg` | at least 50 deg | 77.321 deg | fast | extracted core |
+| buffer_phase_margin | `stability.buffer_pm_deg` | at least 50 deg | 68.235 deg | fast | extracted core |
+| active_current | `supply.active_ua` | at most 16 uA | 13.903 uA | tt | extracted core, upset channel staring (schematic) |
+| pd_current | `supply.pd_na` | at most 100 nA | 25.612 nA | fast | extracted core, upset channel in power-down (schematic) |
 | model_agreement | `model.vo_error_mv` | at most 2 mV | 0.0242 mV | tt | model against the extracted core |
 | noise (stretch) | `model.noise_uvrms` | at most 100 uVrms | 83.314 uVrms | slow | model |
 | esd_hbm (stretch) | `hbm.internal_peak_v` | at most 5.5 V | 4.8941 V | slow | extracted pad pair |
@@ -81,11 +83,11 @@ were SIGNOFF PASS and SIGNOFF PASS.
 | sequencer_setup | `seq_flow.setup_slack_ns` | at least 0 ns | 76.938 ns | one run | routed layout |
 | sequencer_hold | `seq_flow.hold_slack_ns` | at least 0 ns | 0.1091 ns | one run | routed layout |
 | selftest_agreement (project) | `selftest.error_mv` | at most 1 mV | 0.0034 mV | slow | sequencer RTL on the extracted core |
-| wakeup_crossings (project) | `wakeup_cross.settle_us` | at most 100 us | 52.768 us | slow temp=70 vdd=3.6 | extracted core |
+| wakeup_crossings (project) | `wakeup_cross.settle_us` | at most 100 us | 52.779 us | slow temp=70 vdd=3.6 | extracted core |
 | aged_sense_error (project) | `aged.error_mv` | at most 2 mV | 0.11483 mV | fast | extracted core |
 | mode_changes (project) | `modes.lowest_mv` | at least -50 mV | -16.57 mV | fast | extracted core |
 | supply_sequencing (project) | `sequencing.peak_mv` | at most 50 mV | 10.548 mV | tt | extracted core |
-| raw_offset (project, stretch) | `mismatch.offset_mv` | at most 1 mV | **4.6061 mV, missed** | tt, sigma of 30 samples | extracted core |
+| raw_offset (project, stretch) | `mismatch.offset_mv` | at most 1 mV | **4.6075 mV, missed** | tt, sigma of 30 samples | extracted core |
 | sensor_vsg (core) | `core_sensor.vsg_v` | at most 1.85 V | 1.8012 V | slow | extracted |
 | sense_resistance (core) | `core_mux.sense_ohm` | at most 1500 ohm | 1230.5 ohm | slow | extracted |
 | pad_hbm_peak (core) | `core_pads.internal_peak_v` | at most 5.5 V | 4.9076 V | slow | extracted |
@@ -96,6 +98,28 @@ on in the selected channel (`tests/faults/source_park_slip.patch`, `model_agreem
 counter one bit short (`tests/faults/dwell_short.patch`, `sequencer_bench`) and a park drain cut in
 the mux layout (`tests/faults/park_drain.patch`, LVS of `kelvin_mux`). The only row missed is the
 stretch row `raw_offset`, which gates nothing. What is still open stands in `signoff/pending`.
+
+The upset channel's rows, all from the schematic of the upset array, its periphery and the stare
+supply (`alamon_sram`, five corners):
+
+| row | figure | limit | result | worst corner |
+|---|---|---|---|---|
+| sram_pattern | `sram_pattern.bit_errors` | at most 0 | 0 | every corner |
+| upset_count_typical | `upset_count.count_error` | at most 0 | 0 | tt |
+| upset_count_corners | `upset_count.count_error` | at most 0 | 0 | every corner |
+| stare_phase_margin | `stare.pm_deg` | at least 50 deg | 65.2 deg at slow; **no figure at sf** | slow |
+| stare_quiet (project) | `stare_quiet.flips` | at most 0 | 0 | every corner |
+| stare_undershoot (project) | `stare.undershoot_lsb` | at most 0.5 LSB | 0.034 LSB; **no figure at sf** | fs |
+| stare_dac_error (project) | `stare.dac_error_lsb` | at most 0.5 LSB | **39.4 LSB at slow (a failed sweep), no figure at sf**; 0.085 LSB elsewhere | slow |
+| stare_settling (project) | `stare.settle_us` | at most 100 us | 69.0 us; **no figure at sf** | slow |
+| stare_current (project) | `stare.stare_ua` | at most 3.5 uA | 1.42 uA | tt |
+| vos_supply_shift (project) | `qcrit.vos_shift_lsb` | at most 1 LSB | 0.0088 LSB | fast |
+| vos_spread (project, stretch) | `vos_spread.vos_mv` | at most 10 mV | 4.34 mV | tt, sigma of 30 samples |
+| upset_logic_* (five rows) | `upset_bench`, `upset_reset`, `upset_flow` | | **not built** | |
+
+The critical charge at code 28 (V0 = 1.0 V) is 32 fC at tt and 22 to 39 fC over the corners, and
+V_OS is 0.72 to 0.87 V (`qcrit`). The planted slip of Mp2's source onto VC
+(`tests/faults/upset_cell_rail_slip.patch`) is caught by `upset_count_typical`.
 
 The model answers the example of the specification as follows (`make model CHANNEL=1 DOSE=118.9
 TEMP=70`, characterised from the schematics at tt): VO = 0.341269 V, the sensor's VSG at the force
@@ -140,21 +164,32 @@ Runs land in `build/run/`, one folder for each bench, corner and seed.
 ## Sign-off
 
 The project needs `signoff`, the machine's sign-off command, installed beside ngspice, Icarus and
-OpenROAD. `signoff run signoff/alamon.toml` runs every bench at the typical, slow and fast corners
-of the locked limits in `signoff/alamon.limits.toml` (an unedited copy of the locked file) and
-judges each figure. Only a run whose last line is SIGNOFF PASS is signed off. Today both
-configurations end SIGNOFF PASS: every locked row is met at every corner it runs at. The
-stretch row `raw_offset` is missed (stretch rows gate nothing) and stands in `signoff/pending` with
-the open design items, which are the project's own and which sign-off does not judge.
+OpenROAD. `signoff run signoff/alamon.toml` runs every bench of the dose readout at the typical,
+slow and fast corners of the locked limits in `signoff/alamon.limits.toml` (an unedited copy of the
+locked file) and judges each figure, and `signoff run signoff/alamon_sram.toml` does the same for the
+upset channel at its five corners (tt, slow, fast, sf at 3.0 V and 0 C, fs at 3.6 V and 70 C). Only
+a run whose last line is SIGNOFF PASS is signed off. Today `alamon` and `alamon_core` end SIGNOFF
+PASS: every locked row is met at every corner it runs at, with the upset channel in the macro.
+`alamon_sram` ends SIGNOFF OPEN, not signed off: the five rows of the upset logic have no logic yet,
+and the stare bench gives no figure at sf and a false DAC error at slow. Those rows, the missed
+stretch row `raw_offset` and the open design items, which are the project's own and which sign-off
+does not judge, stand in `signoff/pending`.
 
-CI (`.ci/run`) installs the Python packages, draws the core (`make layout`), then runs `signoff run
-signoff/alamon.toml` while the sensor characterisation (`make sensor`), the tests (`make test`) and
-`signoff run signoff/alamon_core.toml` run beside it, and prints `signoff/pending` and its own time.
-On a clean clone of commit 732a0cc on this 8-core machine the whole of `.ci/run` took 1870 s (31.2
-minutes), of which the macro's sign-off took 1557 s of benches and 272 s of planted faults, against
-1443 s on an idle machine for the macro before the folded OTA. The 30 minutes that CI aims at are
-missed by 70 s: `stability` alone takes about 14 minutes a corner and starts only after the
-mismatch samples (`signoff/pending`, row `ci-time`).
+CI (`.ci/run`) installs the Python packages, draws the core (`make layout`), then runs `signoff run`
+on `signoff/alamon.toml` and then on `signoff/alamon_sram.toml`, while the sensor characterisation
+(`make sensor`), the tests (`make test`) and `signoff run signoff/alamon_core.toml` run beside them,
+and prints `signoff/pending` and its own time. On a clean clone of commit cde4a9f with an empty HOME
+on this idle 8-core machine, `time .ci/run` printed 3434 s (57.2 minutes) of wall time and 285.6
+minutes of user CPU time. That misses both the 30 minutes and the 180 CPU-minutes CI aims at, and on
+a 2-core machine the CPU time alone would pass CI's 120-minute cut-off. The readout's benches and
+faults took about 171 CPU-minutes against the 130 aimed at, although `stability` fell from 61 to 7
+CPU-minutes, the separate offset run is gone and `wakeup` runs 21 cases instead of 24, because the
+upset channel in the `supply` bench and CI's own load lengthened every run. The upset channel took
+about 113 CPU-minutes, 52 of them the `stare` bench, whose DC sweep of 64 codes needs gmin stepping
+at every point and which timed out at sf after 20 minutes. Under that load `wakeup` (505 s at slow),
+`supply` (412 s), `readout` (367 s) and `stare` (380 to 736 s) ran longer than the 5 minutes a bench
+may take at one corner. `signoff/pending` (rows `ci-time` and `stare-bench-time`) holds these
+figures.
 
 The `stability` bench is the one bench without `ctrl`. Newton finds no read state of its latches
 and timers, and the loop's small-signal behaviour does not involve the logic, so the AC bench ties
