@@ -64,7 +64,8 @@ r_code5 0 code5 1k
 
 * A 5 us step limit in place of the 0.5 us that tstep alone would set lets the quiet phases pass
 * in long steps. KLU, bypass over the idle cells of the upset array and a 0.1 mV and 1 nA Newton
-* tolerance took the run from 16.6 to under 4 minutes with the currents the same to 1 %.
+* tolerance took the run at tt from 16.6 to 3.8 minutes on a loaded machine, with the currents the
+* same to 1 %.
 .option method=gear klu bypass=1 vntol=1e-4 abstol=1e-9
 .save v(iref) i(vdd) i(vccd) v(en) v(xsram.v0) v(xsram.vc) v(dout0)
 .control

@@ -81,12 +81,11 @@ xshift_code4 SR_CODE4 code4_h code4_hb VSS VDD VCCD VSS ctrl_level_shifter
 xshift_code5 SR_CODE5 code5_h code5_hb VSS VDD VCCD VSS ctrl_level_shifter
 
 * supply and stare requests
-* ACTIVE is low in power-down and while VCCD is missing, when the shifters' latches hold no
-* meaning, so it alone keeps SUPPLY_ON, STARE and every word line low then.
+* ACTIVE is low in power-down, in test mode and while VCCD is missing, when the shifters' latches
+* hold no meaning, so it alone keeps SUPPLY_ON, STARE and every word line low then.
 xsupply_request enable_h ACTIVE supply_request_b VDD VSS ctrl_nand2
 xsupply_drive supply_request_b SUPPLY_ON VDD VSS ctrl_driver
 xsupply_drive_b SUPPLY_ON SUPPLY_ON_B VDD VSS ctrl_driver
-
 xstare_request stare_h SUPPLY_ON stare_request_b VDD VSS ctrl_nand2
 xstare_drive stare_request_b STARE VDD VSS ctrl_driver
 xstare_drive_b STARE STARE_B VDD VSS ctrl_driver

@@ -588,3 +588,15 @@ power-down, with the 2.2 pF V0 capacitor, gave 47 and 34 us for V0 and 60 and 53
 fs (scratch decks with the array lumped into one cell). The slower V0 also removed most of VC's
 dip, which came from the sensitive nodes coupling through Mp1's long gates, and VC now dips 1.1 to
 1.5 LSB. The 400 kohm adds about 2 mV of static error from array leakage at fast.
+
+Stare bench at sf and slow
+--------------------------
+
+With the whole array as load, every operating point of the ``stare`` bench needs gmin stepping,
+because the VC regulator's class-AB loop and the 256 latches give Newton no direct path. At sf
+gmin and source stepping both fail, and the ``.ci/run`` of commit cde4a9f stopped the run after 20
+minutes with no figure. At slow the DC sweep of the 64 codes falls back to transient operating
+points and reads a DAC error of 39.4 LSB, which tt, fast and fs (0.03 to 0.09 LSB) show to be the
+sweep's own failure. A scratch run at sf converged with ``itl1=1000 gminsteps=30 srcsteps=30``, but
+the same options broke the sweep at tt, so the bench does not use them. No fix is in place: the
+rows stand in ``signoff/pending``, and the bench's time-out is 14 minutes so that sf costs less.

@@ -102,20 +102,20 @@ stretch row `raw_offset`, which gates nothing. What is still open stands in `sig
 The upset channel's rows, all from the schematic of the upset array, its periphery and the stare
 supply (`alamon_sram`, five corners):
 
-| row | figure | limit | result | worst corner |
-|---|---|---|---|---|
-| sram_pattern | `sram_pattern.bit_errors` | at most 0 | 0 | every corner |
-| upset_count_typical | `upset_count.count_error` | at most 0 | 0 | tt |
-| upset_count_corners | `upset_count.count_error` | at most 0 | 0 | every corner |
-| stare_phase_margin | `stare.pm_deg` | at least 50 deg | 65.2 deg at slow; **no figure at sf** | slow |
-| stare_quiet (project) | `stare_quiet.flips` | at most 0 | 0 | every corner |
-| stare_undershoot (project) | `stare.undershoot_lsb` | at most 0.5 LSB | 0.034 LSB; **no figure at sf** | fs |
-| stare_dac_error (project) | `stare.dac_error_lsb` | at most 0.5 LSB | **39.4 LSB at slow (a failed sweep), no figure at sf**; 0.085 LSB elsewhere | slow |
-| stare_settling (project) | `stare.settle_us` | at most 100 us | 69.0 us; **no figure at sf** | slow |
-| stare_current (project) | `stare.stare_ua` | at most 3.5 uA | 1.42 uA | tt |
-| vos_supply_shift (project) | `qcrit.vos_shift_lsb` | at most 1 LSB | 0.0088 LSB | fast |
-| vos_spread (project, stretch) | `vos_spread.vos_mv` | at most 10 mV | 4.34 mV | tt, sigma of 30 samples |
-| upset_logic_* (five rows) | `upset_bench`, `upset_reset`, `upset_flow` | | **not built** | |
+| row | figure | limit | result | worst corner | netlist |
+|---|---|---|---|---|---|
+| sram_pattern | `sram_pattern.bit_errors` | at most 0 | 0 | every corner | schematic |
+| upset_count_typical | `upset_count.count_error` | at most 0 | 0 | tt | schematic |
+| upset_count_corners | `upset_count.count_error` | at most 0 | 0 | every corner | schematic |
+| stare_phase_margin | `stare.pm_deg` | at least 50 deg | 65.2 deg at slow; **no figure at sf** | slow | schematic |
+| stare_quiet (project) | `stare_quiet.flips` | at most 0 | 0 | every corner | schematic |
+| stare_undershoot (project) | `stare.undershoot_lsb` | at most 0.5 LSB | 0.034 LSB; **no figure at sf** | fs | schematic |
+| stare_dac_error (project) | `stare.dac_error_lsb` | at most 0.5 LSB | **39.4 LSB at slow (a failed sweep), no figure at sf**; 0.085 LSB elsewhere | slow | schematic |
+| stare_settling (project) | `stare.settle_us` | at most 100 us | 69.0 us; **no figure at sf** | slow | schematic |
+| stare_current (project) | `stare.stare_ua` | at most 3.5 uA | 1.42 uA | tt | schematic |
+| vos_supply_shift (project) | `qcrit.vos_shift_lsb` | at most 1 LSB | 0.0088 LSB | fast | schematic |
+| vos_spread (project, stretch) | `vos_spread.vos_mv` | at most 10 mV | 4.34 mV | tt, sigma of 30 samples | schematic |
+| upset_logic_* (five rows) | `upset_bench`, `upset_reset`, `upset_flow` | | **not built** | | none |
 
 The critical charge at code 28 (V0 = 1.0 V) is 32 fC at tt and 22 to 39 fC over the corners, and
 V_OS is 0.72 to 0.87 V (`qcrit`). The planted slip of Mp2's source onto VC
