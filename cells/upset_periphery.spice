@@ -16,6 +16,13 @@ xp Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9  $ a wor
 xn Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 .ends upset_line_driver
 
+* one cell's load on a word line, for the replica word line: the cell's two access devices with
+* their gates on the line and their sources and drains at VSS
+.subckt upset_access_load WL VSS
+xaccess_a VSS WL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ as the cell's A access device
+xaccess_b VSS WL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ as the cell's B access device
+.ends upset_access_load
+
 * one bit column: precharge, write driver and read circuit
 * The read latch's output stage runs on VCCD: a VDD-level gate on a VCCD inverter shifts down.
 .subckt upset_column BL BLB DATA DATA_B WRITE READ READ_B PRECHARGE_B DOUT VDD VCCD VSS
@@ -149,7 +156,23 @@ xprecharge_sense_p precharge_sensed precharge_b VDD VDD sky130_fd_pr__pfet_g5v0d
 xprecharge_sense_n precharge_sensed precharge_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xreplica_row VDD VDD word_enable replica_b VDD VSS ctrl_nand3
 xreplica_drive replica_b replica_word VDD VSS upset_line_driver
-c_replica_word replica_word VSS 230f  $ a word line: 16 cells' access gates and 40 fF of wire
+* the replica word line carries the access gates of a word's 16 cells, and a word line's wire
+xreplica_load0 replica_word VSS upset_access_load
+xreplica_load1 replica_word VSS upset_access_load
+xreplica_load2 replica_word VSS upset_access_load
+xreplica_load3 replica_word VSS upset_access_load
+xreplica_load4 replica_word VSS upset_access_load
+xreplica_load5 replica_word VSS upset_access_load
+xreplica_load6 replica_word VSS upset_access_load
+xreplica_load7 replica_word VSS upset_access_load
+xreplica_load8 replica_word VSS upset_access_load
+xreplica_load9 replica_word VSS upset_access_load
+xreplica_load10 replica_word VSS upset_access_load
+xreplica_load11 replica_word VSS upset_access_load
+xreplica_load12 replica_word VSS upset_access_load
+xreplica_load13 replica_word VSS upset_access_load
+xreplica_load14 replica_word VSS upset_access_load
+xreplica_load15 replica_word VSS upset_access_load
 xword_sense_p word_off replica_word VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84  $ weak pMOS: trips near 0.8 V, where the access devices are off
 xword_sense_n word_off replica_word VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 xword_sense_invert word_off word_sensed VDD VSS ctrl_inverter
@@ -232,6 +255,7 @@ xcolumn14 BL14 BLB14 data14_l data14_lb write_enable read_enable read_enable_b p
 xcolumn15 BL15 BLB15 data15_l data15_lb write_enable read_enable read_enable_b precharge_b SR_DOUT15 VDD VCCD VSS upset_column
 
 * estimated wire loads
+c_wire_replica_word replica_word VSS 40f  $ as a word line's wire in upset_array
 c_wire_supply_on SUPPLY_ON VSS 20f
 c_wire_supply_on_b SUPPLY_ON_B VSS 20f
 c_wire_stare STARE VSS 20f

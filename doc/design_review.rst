@@ -567,6 +567,11 @@ signoff/alamon_sram.toml BENCH --corner CORNER --schematic`` (``signoff/alamon.t
        itself (``signoff/pending``, ``stare-interrupt``).
      - Scratch decks of the review under ``build/rv`` (not kept); ``supply`` at fast with and
        without the latch (``doc/failures.rst``).
+   * - 63
+     - The replica word line's load was a plain 230 fF capacitor standing for 16 cells' access gates.
+     - minor
+     - Sixteen copies of a cell's two access devices, and 40 fF of ``c_wire_`` load.
+     - ``tests/test_netlist_elements.py``; ``sram_pattern`` at five corners.
 
 Review of the hardened readout
 ------------------------------

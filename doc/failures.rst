@@ -600,3 +600,22 @@ points and reads a DAC error of 39.4 LSB, which tt, fast and fs (0.03 to 0.09 LS
 sweep's own failure. A scratch run at sf converged with ``itl1=1000 gminsteps=30 srcsteps=30``, but
 the same options broke the sweep at tt, so the bench does not use them. No fix is in place: the
 rows stand in ``signoff/pending``, and the bench's time-out is 14 minutes so that sf costs less.
+
+Replica word line loaded by a plain capacitor
+---------------------------------------------
+
+The periphery starts the next precharge only once a replica word line is sensed below about 0.8 V.
+That line's whole load was one plain 230 fF SPICE capacitor, about 190 fF of it standing for 16
+cells' access gates that were not in the netlist, so the access timing rested on an element the
+chip does not have. No bench looked for such elements, and every row passed with it.
+``tests/test_netlist_elements.py`` now lists every element of ``cells/`` that is neither a kit
+device nor a ``c_wire_`` estimated wire load, and it failed on this one. The replica line now
+carries 16 copies of ``upset_access_load``, a cell's two access devices (W 0.42 um, L 8 um and
+L 1 um) with sources and drains at VSS, and 40 fF of estimated wire. From VDD down to 0.8 V they
+take the charge of 216 fF at each of the five corners, against the capacitor's 230 fF (scratch
+ramp deck, schematic). In the first 16 writes and 2 reads of ``sram_pattern``, run with steps of
+0.25 ns at most, the word lines fell below 0.8 V at least 3.74 ns (ff) before the precharge
+turned on, against 3.88 ns with the capacitor, and the replica fell 0.50 to 0.64 ns after them,
+against 0.59 to 0.75 ns; the precharge was off at least 4.54 ns before a word line rose, unchanged
+(scratch copies of the bench at tt, slow, fast, sf and fs, schematic). ``sram_pattern`` read no bit
+wrong at any of the five corners, before and after.
