@@ -567,11 +567,6 @@ signoff/alamon_sram.toml BENCH --corner CORNER --schematic`` (``signoff/alamon.t
        itself (``signoff/pending``, ``stare-interrupt``).
      - Scratch decks of the review under ``build/rv`` (not kept); ``supply`` at fast with and
        without the latch (``doc/failures.rst``).
-   * - 63
-     - The replica word line's load was a plain 230 fF capacitor standing for 16 cells' access gates.
-     - minor
-     - Sixteen copies of a cell's two access devices, and 40 fF of ``c_wire_`` load.
-     - ``tests/test_netlist_elements.py``; ``sram_pattern`` at five corners.
 
 Review of the hardened readout
 ------------------------------
@@ -602,3 +597,30 @@ joined CI. Figures name their run.
        about 171 CPU-minutes against the 130 aimed at, because the upset channel in ``supply`` and
        CI's load lengthened every run, so the aim stands open (``signoff/pending``, ``ci-time``).
      - ``.ci/run`` on a clean clone of commit cde4a9f: 3434 s, 285.6 CPU-minutes of user time.
+
+Later findings
+--------------
+
+Faults found in the built design and its documents after the reviews above, each with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 63
+     - The replica word line's load was a plain 230 fF capacitor standing for 16 cells' access gates.
+     - minor
+     - Sixteen copies of a cell's two access devices, and 40 fF of ``c_wire_`` load.
+     - ``tests/test_netlist_elements.py``; ``sram_pattern`` at five corners.
+   * - 64
+     - Datasheet, tester chapter: IREF source unnamed, stale test-mode settling figures, force left on
+       in read mode, old raw offset.
+     - minor
+     - Source named, 200 us waits, stale figures withdrawn, force at 0 A before TEST falls, present
+       offset.
+     - Documents only; no run.

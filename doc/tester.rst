@@ -36,12 +36,16 @@ gate is parked at VSS, and its source is joined to ATB_FORCE and, on a separate 
 #. Wait 400 us, then read ATB_SENSE. Both tester capacitors start empty, and the sensor clamps hold
    the pad at VSS for the first few microseconds of test mode, so the first reading settles within
    1 mV in 333 us at the worst corner.
-#. Select channels 2 and 3 in turn, wait 50 us after each step and read ATB_SENSE. These channels
-   settled within 1 mV in 34 us at most, because the tester's capacitors are already near the
-   reading.
+#. Select channels 2 and 3 in turn, wait 200 us after each step, as the ``testmode`` bench does,
+   and read ATB_SENSE. While the channel changes no force switch is closed, but the tester keeps
+   forcing into its 100 pF, so the new channel starts high and relaxes slowly: 50 us after the
+   step the reading is still more than 1 mV from its final value.
 #. Select channel 4 (R4), wait 600 us and read ATB_SENSE. The check resistor of about 0.66 Mohm with
-   the tester's 100 pF is the slowest node, and it settled within 1 mV in 526 us.
-#. Leave test mode with TEST = 0 before the read-mode steps.
+   the tester's 100 pF is the slowest node, and after 600 us its reading is still more than 1 mV
+   from its final value. The R4 screen below keeps 40 mV of margin, which covers this.
+#. Set the force channel to 0 A, then leave test mode with TEST = 0, before the read-mode steps. A
+   current forced into ATB_FORCE in read mode lifts the pad above VDD and reaches the force bus,
+   which moves VO.
 
 .. list-table:: Test-mode readings at 2.5 uA forced, 0 krad (``signoff sim signoff/alamon.toml testmode``, extracted)
    :header-rows: 1
@@ -51,36 +55,27 @@ gate is parked at VSS, and its source is joined to ATB_FORCE and, on a separate 
      - R4 (V)
      - ATB_SENSE error (mV)
      - First channel (us)
-     - Later sensors (us)
-     - R4 (us)
    * - tt, 3.3 V, 27 C
      - 1.7050
      - 1.5494
      - 0.272
      - 332
-     - 1.4
-     - 526
    * - slow, 3.0 V, 0 C
      - 1.7725
      - 1.6743
      - 0.320
      - 333
-     - 33.9
-     - 513
    * - fast, 3.6 V, 70 C
      - 1.6314
      - 1.4089
      - 0.246
      - 332
-     - 1.2
-     - 525
 
-The times are from the channel step to the last moment ATB_SENSE is more than 1 mV from the
-reading that ends the channel's window. The ATB_SENSE error is the difference between the pad and
-the sensor's own source, which sign-off holds within 1 mV at every corner. The table is from runs
-made before R4's strips were shortened to 106.8 um. The ``.ci/run`` of commit 732a0cc reads R4 at
-1.630 V at the slow corner, its slowest reading settles in 532.5 us at most over the locked corners,
-inside the 600 us wait, and its worst ATB_SENSE error is 0.336 mV (slow).
+The first channel's time is from the start of test mode to the last moment ATB_SENSE is more than
+1 mV from the reading that ends the channel's 400 us window. The ATB_SENSE error is the difference
+between the pad and the sensor's own source, which sign-off holds within 1 mV at every corner. The
+table is from runs made before R4's strips were shortened to 106.8 um. The ``.ci/run`` of commit 732a0cc reads R4 at
+1.630 V at the slow corner, and its worst ATB_SENSE error is 0.336 mV (slow).
 
 Screen a die against these limits:
 
@@ -139,10 +134,10 @@ sensor's gate. The self-test sequencer of ``doc/sequencer.rst`` makes exactly th
 Calibration of each channel
 ---------------------------
 
-The readings before calibration carry the OTA's and buffer's offsets (2.14 mV sigma at tt over
-sign-off's 30 mismatch samples, the ``raw_offset`` row, extracted) and the sensors' own mismatch (2.3 mV sigma between two
-sensors). Both are fixed for a die, so you remove them by storing, for each sensor k, its VO_k(0)
-at 0 krad and at the test temperature. A later reading VO_k(D) gives the dose from the bench's dose
+The readings before calibration carry the OTA's and buffer's offsets (4.61 mV sigma at tt over
+sign-off's 30 mismatch samples, the ``raw_offset`` row, extracted, ``.ci/run`` of commit cde4a9f)
+and the sensors' own mismatch (2.3 mV sigma between two sensors). Both are fixed for a die, so you
+remove them by storing, for each sensor k, its VO_k(0) at 0 krad and at the test temperature. A later reading VO_k(D) gives the dose from the bench's dose
 law:
 
 .. code-block:: text
