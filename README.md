@@ -188,7 +188,9 @@ upset channel in the `supply` bench and CI's own load lengthened every run. The 
 about 113 CPU-minutes, 52 of them the `stare` bench, whose DC sweep of 64 codes needs gmin stepping
 at every point and which timed out at sf after 20 minutes. Under that load `wakeup` (505 s at slow),
 `supply` (412 s), `readout` (367 s) and `stare` (380 to 736 s) ran longer than the 5 minutes a bench
-may take at one corner. `signoff/pending` (rows `ci-time` and `stare-bench-time`) holds these
+may take at one corner. The `.ci/run` of commit 06dd43e, on a clean clone on a slower 8-core machine, took 4096 s (68.3
+minutes) and 417.3 CPU-minutes, and there the `stare` bench at slow also stopped at its 14-minute
+time-out with no figure. `signoff/pending` (rows `ci-time` and `stare-bench-time`) holds these
 figures.
 
 The `stability` bench is the one bench without `ctrl`. Newton finds no read state of its latches
