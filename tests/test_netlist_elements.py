@@ -9,26 +9,13 @@ subcircuit, which must be the kit's (defined in the kit's continuous models) or 
 
 import os
 import re
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
-SUBCKT = re.compile(r"(?i)^\s*\.subckt\s+(\S+)")
-
-
-def logical_lines(path):
-    """(line number, text) of each logical line, continuations joined and comments dropped."""
-    lines = []
-    for number, raw in enumerate(path.read_text().splitlines(), 1):
-        text = raw.split("$", 1)[0].rstrip()
-        if not text.strip() or text.lstrip().startswith("*"):
-            continue
-        if text.startswith("+"):
-            assert lines, f"{path.name}:{number}: a continuation with no line before it"
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + text[1:])
-        else:
-            lines.append((number, text))
-    return lines
+sys.path.insert(0, str(ROOT / "scripts"))
+from aged import instance, statements  # noqa: E402
 
 
 def kit_subcircuits():
@@ -37,59 +24,51 @@ def kit_subcircuits():
     models = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "continuous"
     files = sorted(models.glob("models_*.spice"))
     assert files, f"no kit models under {models}"
-    names = set()
-    for path in files:
-        for line in path.read_text(errors="replace").splitlines():
-            match = re.match(r"(?i)^\s*\.(?:subckt|model)\s+(\S+)", line)
-            if match:
-                names.add(match.group(1).lower())
-    return names
+    return {name.lower() for path in files
+            for name in re.findall(r"(?im)^\s*\.(?:subckt|model)\s+(\S+)", path.read_text(errors="replace"))}
 
 
 def product_elements(cells=CELLS):
-    """(file, line, subcircuit, element name, tokens) of every element in cells/*.spice."""
-    elements = []
+    """(file, subcircuit, statement) of every element in cells/*.spice, and the subcircuits defined there."""
+    elements, own = [], set()
     for path in sorted(cells.glob("*.spice")):
         inside = None
-        for number, text in logical_lines(path):
-            tokens = text.split()
-            head = tokens[0].lower()
-            if head == ".subckt":
+        for line in statements(path.read_text()):
+            tokens = line.split()
+            if tokens[0] == ".subckt":
                 inside = tokens[1]
-            elif head == ".ends":
+                own.add(inside)
+            elif tokens[0] == ".ends":
                 inside = None
-            elif head.startswith("."):
-                continue
-            else:
-                elements.append((path.name, number, inside, tokens[0], tokens))
-    return elements
+            elif not tokens[0].startswith("."):
+                elements.append((path.name, inside, line))
+    return elements, own
 
 
 def offending_elements(cells=CELLS):
     """Every element that is neither a kit device, a project subcircuit nor a c_wire_ load."""
     kit = kit_subcircuits()
-    own = {match.group(1).lower() for path in cells.glob("*.spice")
-           for match in map(SUBCKT.match, path.read_text().splitlines()) if match}
+    elements, own = product_elements(cells)
     found = []
-    for name, number, inside, element, tokens in product_elements(cells):
-        kind = element[0].lower()
-        if kind == "x":
-            model = [token for token in tokens[1:] if "=" not in token][-1].lower()
+    for name, inside, line in elements:
+        element = line.split()[0]
+        if element.startswith("x"):
+            model = instance(line)[2]
             if model in kit or model in own:
                 continue
             reason = f"instance of {model}, which neither the kit nor cells/ defines"
-        elif kind == "c" and element.lower().startswith("c_wire_") and len(tokens) == 4:
+        elif element.startswith("c_wire_") and len(line.split()) == 4:
             continue
         else:
             reason = "a plain SPICE element"
-        found.append(f"{name}:{number} {element} in {inside or 'the top level'}: {reason}")
+        found.append(f"{name}: {element} in {inside or 'the top level'}: {reason}")
     return found
 
 
 def test_product_netlists_are_parsed():
-    elements = product_elements()
+    elements, _ = product_elements()
     assert len(elements) > 1000
-    outside = [f"{name}:{number} {element}" for name, number, inside, element, _ in elements if not inside]
+    outside = [f"{name}: {line.split()[0]}" for name, inside, line in elements if not inside]
     assert not outside, "elements outside any subcircuit: " + ", ".join(outside)
 
 
