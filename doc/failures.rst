@@ -600,6 +600,9 @@ points and reads a DAC error of 39.4 LSB, which tt, fast and fs (0.03 to 0.09 LS
 sweep's own failure. A scratch run at sf converged with ``itl1=1000 gminsteps=30 srcsteps=30``, but
 the same options broke the sweep at tt, so the bench does not use them. No fix is in place: the
 rows stand in ``signoff/pending``, and the bench's time-out is 14 minutes so that sf costs less.
+That margin proved too thin: in the ``.ci/run`` of commit 06dd43e, on a machine on which the
+``supply`` bench ran about 3.5 times slower than before, slow too stopped at the 14-minute time-out,
+still gmin stepping, and gave no figure. The cause is the same sweep, and it stays open.
 
 Replica word line loaded by a plain capacitor
 ---------------------------------------------
